@@ -1,0 +1,28 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup gmid demo test pytest signoff pending clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+gmid: setup
+	$(PYTHON) -m cierzo.gmid --corner tt --corner ss --corner ff
+
+demo: setup
+	signoff sim signoff/cierzo.toml func --corner typical
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

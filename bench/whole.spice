@@ -1,0 +1,27 @@
+* whole-circuit fixture: the IP as a chip sees it; decks add the supply, inputs and steer drive
+.include $ROOT/ip/core.spice
+.include $ROOT/ip/cierzo.spice
+
+* bias input: cascoded 1 nA sink
+iib ibias 0 1n
+rib ibias 0 1t
+cib ibias 0 0.5p
+
+* signal source impedance: 100 G || 0.5 p
+ri1 iin1 0 100g
+ci1 iin1 0 0.5p
+ri2 iin2 0 100g
+ci2 iin2 0 0.5p
+
+* steer and trim through 1 k
+rsteer steer_drive steer 1k
+vtrim trim_drive 0 0
+rtrim5 trim_drive trim5 1k
+rtrim4 trim_drive trim4 1k
+rtrim3 trim_drive trim3 1k
+rtrim2 trim_drive trim2 1k
+rtrim1 trim_drive trim1 1k
+rtrim0 trim_drive trim0 1k
+
+xip vdd 0 ibias iin1 iin2 steer trim5 trim4 trim3 trim2 trim1 trim0 fout cierzo
+xload fout 0 0 0 vdd vdd load_q sky130_fd_sc_hd__dfxtp_1

@@ -1,0 +1,112 @@
+"""Figures of the whole-circuit benches, from the waveforms that each deck writes."""
+
+import math
+import os
+import sys
+
+from cierzo import measure
+
+CHARGE_CURRENT_NA = 20.0
+EXPECTED_SHIFT_PCT = 22.5
+POINTS = {"pp": (1, 1), "pm": (1, -1), "mp": (-1, 1), "mm": (-1, -1)}
+WINDOW_PERIODS = 16
+SHIFT_PERIODS = 8
+CARRIER_HZ = 1e3
+RAMP_END = 10e-6
+
+
+def fout_edges(folder, name, vdd):
+    time, value = measure.load_wrdata(os.path.join(folder, name))
+    return measure.edges(time, value, 0.3 * vdd, 0.7 * vdd)
+
+
+def shift_error_pct(shifts):
+    """Worst |shift / expected - 1| over the four points, in percent."""
+    errors = {}
+    for point, (sign1, sign2) in POINTS.items():
+        expected = sign1 * sign2 * EXPECTED_SHIFT_PCT
+        errors[point] = abs(shifts[point] / expected - 1.0) * 100.0
+    return max(errors.values()), errors
+
+
+def func(folder, vdd):
+    rest = measure.mean_period(fout_edges(folder, "fout_00.dat", vdd), SHIFT_PERIODS)
+    shifts = {}
+    for point in POINTS:
+        period = measure.mean_period(fout_edges(folder, f"fout_{point}.dat", vdd), SHIFT_PERIODS)
+        shifts[point] = (rest / period - 1.0) * 100.0
+    worst, _ = shift_error_pct(shifts)
+    figures = {f"shift_{point}_pct": value for point, value in shifts.items()}
+    figures["period_us"] = rest * 1e6
+    figures["shift_err_pct"] = worst
+    return figures
+
+
+def thd(folder, vdd):
+    edges = fout_edges(folder, "fout_thd.dat", vdd)
+    return {"thd_db": measure.thd_db(edges, CARRIER_HZ)}
+
+
+def window(edges, start, count=WINDOW_PERIODS):
+    """Length of count periods beginning at the first edge after start."""
+    later = edges[edges >= start]
+    if later.size < count + 1:
+        raise measure.MeasurementError(f"fewer than {count} periods after {start:g} s")
+    return later[count] - later[0]
+
+
+def offset_na(dump_window, vc_window):
+    """Offset as the calibration sees it, from the dump and vc windows."""
+    return CHARGE_CURRENT_NA * (dump_window / vc_window - 1.0)
+
+
+def offset(folder, vdd):
+    dump = fout_edges(folder, "fout_dump.dat", vdd)
+    connected = fout_edges(folder, "fout_vc.dat", vdd)
+    value = offset_na(window(dump, dump[2]), window(connected, connected[2]))
+    return {"offset_signed_na": value, "offset_raw_na": abs(value)}
+
+
+def startup(folder, vdd):
+    ramp_end = RAMP_END
+    edges = fout_edges(folder, "fout_ramp.dat", vdd)
+    after = edges[edges > ramp_end]
+    if after.size < 4:
+        raise measure.MeasurementError("fewer than three full periods after the supply ramp")
+    settled = fout_edges(folder, "fout_settled.dat", vdd)
+    early = window(edges, ramp_end + 150e-6)
+    reference = window(settled, settled[2])
+    return {
+        "t_run_us": (after[3] - ramp_end) * 1e6,
+        "window_err_pct": (early / reference - 1.0) * 100.0,
+    }
+
+
+BENCHES = {"func": func, "thd": thd, "offset": offset, "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        sys.stderr.write(f"usage: python3 -m cierzo.post {{{','.join(BENCHES)}}}\n")
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        sys.stderr.write("SIGNOFF_DIR and SIGNOFF_VDD must be set\n")
+        return 2
+    try:
+        figures = BENCHES[argv[0]](folder, float(vdd))
+    except measure.MeasurementError as error:
+        sys.stderr.write(f"{argv[0]}: {error}\n")
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            sys.stderr.write(f"{argv[0]}: {name} is not finite\n")
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

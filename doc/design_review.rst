@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. Each finding below is a failing case that they worked by hand, with the fix taken into the design and the test or run that covers it. Severity is that of the finding as raised. Rows marked as not yet covered name the part of the design that will carry the test, and stand on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - THD read from the period sequence by index gives -13 to -19 dB on an ideal multiplier and oscillator, against -30 dB.
+     - high
+     - THD is fitted by least squares to 1/T of each period, placed at the period's midpoint, over whole 1 kHz cycles after the first (``cierzo.measure.thd_db``).
+     - ``tests/test_measure.py``: ideal train below -60 dB, 1 us fixed time -39.8 +- 0.5 dB, 3 % second harmonic -30.5 +- 0.5 dB, garbled and missing input fail. The thd bench uses the same code.
+   * - DR2
+     - The steered node (amp and DAC drains) rides the ramp only when connected to vc, so equal counts leave 20 nA x dC/C, 1 to 2 nA, beyond the trim range.
+     - high
+     - Separate sourced and sunk outputs (outp, outn) held at fixed voltages by cascode switch pairs, so vc sees the same drains in both states.
+     - The steer bench prints the vc capacitance difference between the states. offset_raw is taken from counts in both states. The model's use of the measured capacitances is not built yet.
+   * - DR3
+     - A 1 G source model takes 0.4 to 0.9 nA from each input near vref, so the function rows err by 13 to 30 % while the gain bench cancels it.
+     - high
+     - Every bench models the signal inputs as 100 G in parallel with 0.5 pF, and ibias as a cascoded source. The datasheet will state 100 G as the least source resistance.
+     - function_tt and function, through the shared whole-circuit fixture.
+   * - DR4
+     - A starved Schmitt gives 0.45 to 0.9 us edges. An unstarved gate after it burns 1.2 to 2.5 uW, and a 1 us fixed time costs 12 % of the shift and -40 dB of THD.
+     - high
+     - Every gate that sees a slow edge is starved from i_cmp. A regenerative stage gives a full-swing reset pulse of fixed width. The fixed time stays under 3 % of the period.
+     - power row; function and thd rows; the osc bench prints the fixed time, reset width and slowest edge at every corner.
+   * - DR5
+     - Mirrors sized for matching put several pF on the 1 nA gate: 5 ms to start, and a reference window taken while the bias settles is off by 0.84 to 1.5 nA.
+     - high
+     - A start-up circuit in bias, at most 1 pF on each 1 nA gate node, and a wait of 1500 clocks in the calibration logic before the reference window.
+     - startup row. The startup bench also prints the frequency error of a 16-period window 150 us after the ramp against a settled run. The wait in the logic is not built yet.
+   * - DR6
+     - Holding each function point 100 us leaves 20 pA branches unsettled, and two signs come out wrong.
+     - high
+     - Each of the five points is its own transient from its own operating point, and the shift is taken over the last 8 periods.
+     - function_tt and function. The carrier step response for the datasheet is not run yet.
+   * - DR7
+     - A truncating search leaves up to 1 LSB, and the offset budget sums to 0.12 to 0.14 nA against 0.1 nA.
+     - medium
+     - A trial keeps its bit while N_trial <= N_ref + N_ref/800, both clock edges are counted, and the model draws a random clock phase for each window.
+     - Not built yet: offset_cal on the model, and the logic bench against a reference search by the same rule.
+   * - DR8
+     - Resetting vc to vss takes the sink branch at (+6, -6) out of saturation, so the shift reads -20.3 % and the second harmonic rises.
+     - medium
+     - The ramp resets to a held low level, and vc keeps clear of both rails. The steer cascodes need more room than the plan gave, so the window is 0.5 V from either rail.
+     - function and thd rows at slow_cold; the osc bench prints the ramp's bottom and top.
+   * - DR9
+     - A swapped trim sign or steer polarity passes every check that follows the logic's own convention, and an undefined reset state makes the whole-circuit benches ambiguous.
+     - medium
+     - The logic's reset state is steer at vc and trim 0, which every whole-circuit bench applies. The model will take the DAC's sign and levels from transistors.
+     - Not built yet: offset_cal on the model, and the recorded d_cosim calibration at typical.

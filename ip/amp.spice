@@ -1,0 +1,41 @@
+.subckt amp vdd vss vref in1 go_out io ia ib outp outn
+
+.subckt amp_sinh vdd vss vp vn pbias src snk
+
+* follower a: ma carries the bias, mb the vn branch
+xma da vp x vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; ic 0.035 at 8 nA, w/l 2
+xmf x da vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long sink, raises da above x
+xpa da pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias source, unit of the diode
+xmb dm vn x vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches ma
+xpm dm dm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror up to 8 nA, l 4 for output resistance
+xpo src dm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches pm
+
+* follower b: mc carries the bias, md the vp branch
+xmc dc vn y vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches ma
+xmg y dc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches mf
+xpc dc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches pa
+xmd snk vp y vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches ma
+
+* wire load estimate
+cw_x x vss 1f
+cw_y y vss 1f
+cw_da da vss 1f
+cw_dc dc vss 1f
+cw_dm dm vss 1f
+.ends amp_sinh
+
+* bias diodes
+xpio io io vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 1 nA
+xpia ia ia vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 15 pA to 1 nA
+xpib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 15 pA to 1 nA
+
+* go closes on in1 in the core; ga and gb share its inputs, gb swapped
+xgo vdd vss in1 vref io go_out go_out amp_sinh
+xga vdd vss in1 vref ia outp outn amp_sinh
+xgb vdd vss vref in1 ib outp outn amp_sinh
+
+* wire load estimate
+cw_io io vss 2f
+cw_ia ia vss 2f
+cw_ib ib vss 2f
+.ends amp

@@ -1,0 +1,87 @@
+import numpy as np
+import pytest
+
+from cierzo import measure, post
+from tests import trains
+
+VDD = 1.8
+
+
+def write_train(folder, name, mean, duration=300e-6, start=0.0):
+    edges = trains.edge_times(duration=duration, mean=mean, amplitude=0.0) + start
+    time, value = trains.toggle_waveform(edges, vdd=VDD, step=5e-9)
+    np.savetxt(folder / name, np.column_stack([time, value]))
+
+
+def write_func(folder, product):
+    write_train(folder, "fout_00.dat", 20e-9)
+    for point, (sign1, sign2) in post.POINTS.items():
+        write_train(folder, f"fout_{point}.dat", 20e-9 + sign1 * sign2 * product)
+
+
+def test_exact_product_has_no_error(tmp_path):
+    write_func(tmp_path, 4.5e-9)
+    figures = post.func(str(tmp_path), VDD)
+    assert figures["shift_err_pct"] < 0.5
+    assert figures["shift_pp_pct"] == pytest.approx(22.5, abs=0.2)
+    assert figures["shift_pm_pct"] == pytest.approx(-22.5, abs=0.2)
+
+
+def test_double_product_is_caught(tmp_path):
+    write_func(tmp_path, 9e-9)
+    assert post.func(str(tmp_path), VDD)["shift_err_pct"] == pytest.approx(100, abs=1)
+
+
+def test_wrong_sign_is_caught(tmp_path):
+    write_func(tmp_path, -4.5e-9)
+    assert post.func(str(tmp_path), VDD)["shift_err_pct"] == pytest.approx(200, abs=1)
+
+
+@pytest.mark.parametrize("first, second", [(25.0, 20.0), (20.0, 25.0)])
+def test_worst_point_in_either_order(first, second):
+    shifts = {"pp": first, "pm": -22.5, "mp": -22.5, "mm": second}
+    worst, errors = post.shift_error_pct(shifts)
+    assert worst == pytest.approx(abs(25.0 / 22.5 - 1) * 100)
+    assert worst == max(errors.values())
+
+
+def test_offset_sign_and_size(tmp_path):
+    write_train(tmp_path, "fout_dump.dat", 20e-9)
+    write_train(tmp_path, "fout_vc.dat", 20.5e-9)
+    figures = post.offset(str(tmp_path), VDD)
+    assert figures["offset_signed_na"] == pytest.approx(0.5, abs=0.01)
+    assert figures["offset_raw_na"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_offset_swapped_states_change_sign(tmp_path):
+    write_train(tmp_path, "fout_dump.dat", 20.5e-9)
+    write_train(tmp_path, "fout_vc.dat", 20e-9)
+    assert post.offset(str(tmp_path), VDD)["offset_signed_na"] == pytest.approx(-0.488, abs=0.01)
+
+
+def test_startup_counts_from_the_ramp_end(tmp_path):
+    write_train(tmp_path, "fout_ramp.dat", 20e-9, duration=500e-6, start=30e-6)
+    write_train(tmp_path, "fout_settled.dat", 20e-9)
+    figures = post.startup(str(tmp_path), VDD)
+    assert figures["t_run_us"] == pytest.approx(20 + 3 * 10, abs=0.1)
+    assert abs(figures["window_err_pct"]) < 0.1
+
+
+def test_oscillator_that_never_starts_fails(tmp_path):
+    time = np.linspace(0, 300e-6, 1000)
+    np.savetxt(tmp_path / "fout_ramp.dat", np.column_stack([time, np.zeros_like(time)]))
+    write_train(tmp_path, "fout_settled.dat", 20e-9)
+    with pytest.raises(measure.MeasurementError):
+        post.startup(str(tmp_path), VDD)
+
+
+def test_missing_waveform_fails(tmp_path):
+    write_train(tmp_path, "fout_00.dat", 20e-9)
+    with pytest.raises(measure.MeasurementError):
+        post.func(str(tmp_path), VDD)
+
+
+def test_command_line_needs_its_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["func"]) == 2
+    assert post.main(["nothing"]) == 2
