@@ -2,9 +2,11 @@
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/cierzo.spice
 
-* bias input: cascoded 1 nA sink
-iib ibias 0 1n
-rib ibias 0 1t
+* bias input: 1 nA sink under an nmos cascode, pin capacitance of the source
+iib ib_foot 0 1n
+rib ib_foot 0 1t
+vibc ib_gate 0 0.8
+xibc ibias ib_gate ib_foot 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cib ibias 0 0.5p
 
 * signal source impedance: 100 G || 0.5 p

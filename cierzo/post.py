@@ -4,7 +4,9 @@ import math
 import os
 import sys
 
-from cierzo import measure
+import numpy as np
+
+from cierzo import measure, window_noise
 
 CHARGE_CURRENT_NA = 20.0
 EXPECTED_SHIFT_PCT = 22.5
@@ -13,6 +15,7 @@ WINDOW_PERIODS = 16
 SHIFT_PERIODS = 8
 CARRIER_HZ = 1e3
 RAMP_END = 10e-6
+NOMINAL_PERIOD = 10e-6
 
 
 def fout_edges(folder, name, vdd):
@@ -82,7 +85,26 @@ def startup(folder, vdd):
     }
 
 
-BENCHES = {"func": func, "thd": thd, "offset": offset, "startup": startup}
+def noise(folder, vdd):
+    """Spread of the difference of two counting windows from the charging current's spectrum."""
+    path = os.path.join(folder, "i_osc_noise.dat")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"{path}: {error}") from error
+    if data.shape[1] < 2 or data.shape[0] < 10:
+        raise measure.MeasurementError(f"{path}: no spectrum")
+    window_s = WINDOW_PERIODS * NOMINAL_PERIOD
+    spacing_s = (WINDOW_PERIODS + 1) * NOMINAL_PERIOD
+    try:
+        variance = window_noise.difference_variance(data[:, 0], data[:, 1] ** 2, window_s, spacing_s)
+    except ValueError as error:
+        raise measure.MeasurementError(f"{path}: {error}") from error
+    sigma_na = math.sqrt(variance) * 1e9
+    return {"window_diff_sigma_na": sigma_na, "window_diff_3sigma_na": 3.0 * sigma_na}
+
+
+BENCHES = {"func": func, "thd": thd, "offset": offset, "startup": startup, "noise": noise}
 
 
 def main(argv=None):

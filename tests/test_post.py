@@ -85,3 +85,37 @@ def test_command_line_needs_its_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["func"]) == 2
     assert post.main(["nothing"]) == 2
+
+
+def write_spectrum(folder, density):
+    frequency = np.geomspace(0.01, 1e8, 300)
+    np.savetxt(folder / "i_osc_noise.dat", np.column_stack([frequency, np.sqrt(density(frequency))]))
+
+
+def test_white_noise_between_windows(tmp_path):
+    shot = 2 * 1.602e-19 * 20e-9
+    write_spectrum(tmp_path, lambda frequency: np.full_like(frequency, shot))
+    window = post.WINDOW_PERIODS * post.NOMINAL_PERIOD
+    expected = np.sqrt(shot / window) * 1e9
+    figures = post.noise(str(tmp_path), VDD)
+    assert figures["window_diff_sigma_na"] == pytest.approx(expected, rel=0.03)
+    assert figures["window_diff_3sigma_na"] == pytest.approx(3 * expected, rel=0.03)
+
+
+def test_four_times_the_density_doubles_the_spread(tmp_path):
+    shot = 2 * 1.602e-19 * 20e-9
+    write_spectrum(tmp_path, lambda frequency: np.full_like(frequency, shot))
+    single = post.noise(str(tmp_path), VDD)["window_diff_sigma_na"]
+    write_spectrum(tmp_path, lambda frequency: np.full_like(frequency, 4 * shot))
+    assert post.noise(str(tmp_path), VDD)["window_diff_sigma_na"] == pytest.approx(2 * single, rel=0.01)
+
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        post.noise(str(tmp_path), VDD)
+
+
+def test_garbled_spectrum_fails(tmp_path):
+    (tmp_path / "i_osc_noise.dat").write_text("frequency onoise\n1 nan\n")
+    with pytest.raises(measure.MeasurementError):
+        post.noise(str(tmp_path), VDD)
