@@ -1,4 +1,4 @@
-trim dac static transfer, carry step and supply current
+trim dac static transfer, carry steps, compliance and supply current
 
 * the default gmin of 1e-12 S across every junction adds 0.4 pA per drain, more than the
 * leakage measured here and enough to bend the steps, so it is lowered
@@ -6,10 +6,11 @@ trim dac static transfer, carry step and supply current
 
 vdd vdd 0 {vdd}
 
-* reference from the bias block
-iref vdd iref dc 1n
-rref vdd iref 1T
-cref vdd iref 0.5p
+* reference, 1 nA under a pmos cascode as the bias block delivers it
+iref vdd ref_foot dc 1n
+rref vdd ref_foot 1T
+vref_gate ref_gate 0 {vdd-1.2}
+xref_cascode iref ref_gate ref_foot vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * steer cascodes held as ammeters
 voutp outp 0 {vdd-0.4}
@@ -31,9 +32,13 @@ rt0 t0 trim0 1k
 
 xdut vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 outp outn trim_dac
 
+* wire load estimate
+cw_iref iref 0 10f
+
 .control
 set noaskquit
 let level = vector(64)
+let edge = vector(4)
 let vsup = vector(2)
 let failures = vector(2)
 let failures[0] = 0
@@ -42,7 +47,7 @@ op
 let vsup[0] = v(vdd)
 destroy all
 
-* codes 0..31 positive, 32..63 negative; every point is checked
+* codes 0..31 positive, 32..63 negative, net current into vc in nA
 let code = 0
 while code < 64
   let sign = floor(code / 32)
@@ -70,64 +75,120 @@ while code < 64
   let code = code + 1
 end
 
-let i_p0 = level[0]
-echo "i_p0_na = $&i_p0"
-let i_m0 = level[32]
-echo "i_m0_na = $&i_m0"
-let i_p1 = level[1]
-echo "i_p1_na = $&i_p1"
-let i_m1 = level[33]
-echo "i_m1_na = $&i_m1"
-let i_p15 = level[15]
-echo "i_p15_na = $&i_p15"
-let i_p16 = level[16]
-echo "i_p16_na = $&i_p16"
-let i_m15 = level[47]
-echo "i_m15_na = $&i_m15"
-let i_m16 = level[48]
-echo "i_m16_na = $&i_m16"
-let i_p31 = level[31]
-echo "i_p31_na = $&i_p31"
-let i_m31 = level[63]
-echo "i_m31_na = $&i_m31"
-
-* leakage at code 0 of either sign, in pA
-let leak = 1000 * max(abs(level[0]), abs(level[32]))
-echo "leak_code0_pa = $&leak"
-
-* steps against the mean step of each sign
-let lsb_p = (level[31] - level[0]) / 31
-let lsb_m = (level[32] - level[63]) / 31
-echo "lsb_p_na = $&lsb_p"
-echo "lsb_m_na = $&lsb_m"
-let carry_p = level[16] - level[15]
-let carry_m = level[47] - level[48]
-echo "carry_step_p_na = $&carry_p"
-echo "carry_step_m_na = $&carry_m"
-let carry_err = max(abs(carry_p - lsb_p), abs(carry_m - lsb_m))
-echo "carry_err_na = $&carry_err"
-let dnl = 0
-let code = 0
-while code < 31
-  let step_p = abs(level[code + 1] - level[code] - lsb_p)
-  let step_m = abs(level[code + 32] - level[code + 33] - lsb_m)
-  let dnl = max(dnl, max(step_p, step_m))
-  let code = code + 1
+* least-squares step of each side against its magnitude, and of both against the signed code
+let sum_p = 0
+let sum_n = 0
+let sum_xy_p = 0
+let sum_xy_n = 0
+let magnitude = 0
+while magnitude < 32
+  let sum_p = sum_p + level[magnitude]
+  let sum_n = sum_n + level[magnitude + 32]
+  let sum_xy_p = sum_xy_p + (magnitude - 15.5) * level[magnitude]
+  let sum_xy_n = sum_xy_n + (magnitude - 15.5) * level[magnitude + 32]
+  let magnitude = magnitude + 1
 end
-echo "dnl_worst_na = $&dnl"
+let lsb_p = sum_xy_p / 2728
+let lsb_n = -sum_xy_n / 2728
+let mean_p = sum_p / 32
+let mean_n = sum_n / 32
+let lsb = (sum_xy_p - sum_xy_n + 15.5 * (sum_p - sum_n)) / 20832
+echo "lsb_na = $&lsb"
+echo "lsb_pos_na = $&lsb_p"
+echo "lsb_neg_na = $&lsb_n"
 
-* supply current at code 0 from a transient
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
+let full_p = level[31]
+let full_n = level[63]
+echo "full_pos_na = $&full_p"
+echo "full_neg_na = $&full_n"
+
+* dnl and inl of each side against its own fitted step and line
+let dnl = 0
+let inl = 0
+let magnitude = 0
+while magnitude < 32
+  let inl_p = (level[magnitude] - mean_p - lsb_p * (magnitude - 15.5)) / lsb_p
+  let inl_n = (level[magnitude + 32] - mean_n + lsb_n * (magnitude - 15.5)) / lsb_n
+  let inl = max(inl, max(abs(inl_p), abs(inl_n)))
+  if magnitude > 0
+    let dnl_p = (level[magnitude] - level[magnitude - 1]) / lsb_p - 1
+    let dnl_n = (level[magnitude + 31] - level[magnitude + 32]) / lsb_n - 1
+    let dnl = max(dnl, max(abs(dnl_p), abs(dnl_n)))
+  end
+  let magnitude = magnitude + 1
+end
+echo "dnl_lsb = $&dnl"
+echo "inl_lsb = $&inl"
+
+let sign_ok = 0
+if (level[1] > 0) & (level[1] > level[0]) & (level[33] < 0) & (level[33] < level[32])
+  let sign_ok = 1
+end
+echo "sign_ok = $&sign_ok"
+
+* carry_step_na is the worst error, against the fitted step, of the 15 to 16 step of either
+* sign and of the mean step across zero from -1 to +1
+let carry_p = level[16] - level[15]
+let carry_n = level[47] - level[48]
+let cross = (level[1] - level[33]) / 2
+echo "carry_step_pos_na = $&carry_p"
+echo "carry_step_neg_na = $&carry_n"
+echo "cross_step_na = $&cross"
+let carry_err = max(abs(carry_p - lsb_p), max(abs(carry_n - lsb_n), abs(cross - lsb)))
+echo "carry_step_na = $&carry_err"
+
+let zero_p = level[0]
+let zero_n = level[32]
+let zero = max(abs(zero_p), abs(zero_n))
+echo "zero_pos_na = $&zero_p"
+echo "zero_neg_na = $&zero_n"
+echo "zero_na = $&zero"
+
+* full scale at both ends of the steer cascodes' range
+let vtop = vsup[0]
+let p_high = vtop - 0.30
+let p_low = vtop - 0.45
+let p_mid = vtop - 0.4
+alter vt4 dc = $&vtop
+alter vt3 dc = $&vtop
+alter vt2 dc = $&vtop
+alter vt1 dc = $&vtop
+alter vt0 dc = $&vtop
+alter vt5 dc = 0
+alter voutp dc = $&p_high
+op
+let edge[0] = i(voutp) * 1e9
+destroy all
+alter voutp dc = $&p_low
+op
+let edge[1] = i(voutp) * 1e9
+destroy all
+alter voutp dc = $&p_mid
+alter vt5 dc = $&vtop
+alter voutn dc = 0.30
+op
+let edge[2] = i(voutn) * 1e9
+destroy all
+alter voutn dc = 0.45
+op
+let edge[3] = i(voutn) * 1e9
+destroy all
+alter voutn dc = 0.35
+let compliance = 100 * max(abs(edge[0] - edge[1]) / abs(full_p), abs(edge[3] - edge[2]) / abs(full_n))
+echo "compliance_pct = $&compliance"
+
+* supply at code 0 from a transient, the reference included
 alter vt4 dc = 0
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
 alter vt5 dc = 0
 save i(vdd)
-tran 0.1u 40u
-meas tran supply avg i(vdd) from=10u to=40u
-let supply_na = -supply * 1e9
-echo "supply_na = $&supply_na"
+tran 0.1u 20u
+meas tran vdd_current_a avg i(vdd) from=5u to=20u
+let current = -vdd_current_a * 1e9
+echo "current_na = $&current"
 let op_failures = failures[0]
 echo "op_failures = $&op_failures"
 .endc

@@ -9,27 +9,27 @@ vsteer steer_drive 0 {vdd}
 
 .control
 save v(fout)
-tran 10n 300u
+tran 100n 250u
 wrdata fout_00.dat v(fout)
 alterparam i1=6n
 alterparam i2=6n
 reset
-tran 10n 300u
+tran 100n 250u
 wrdata fout_pp.dat v(fout)
 alterparam i1=6n
 alterparam i2=-6n
 reset
-tran 10n 300u
+tran 100n 250u
 wrdata fout_pm.dat v(fout)
 alterparam i1=-6n
 alterparam i2=6n
 reset
-tran 10n 300u
+tran 100n 250u
 wrdata fout_mp.dat v(fout)
 alterparam i1=-6n
 alterparam i2=-6n
 reset
-tran 10n 300u
+tran 100n 250u
 wrdata fout_mm.dat v(fout)
 .endc
 .end

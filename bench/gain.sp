@@ -1,10 +1,12 @@
-gain: core, four dc points at +-6 nA, offset cancelled
+gain: core, dc points at -6, 0 and +6 nA on each input, offset cancelled
 .include $ROOT/ip/core.spice
 
 vsup vdd 0 {vdd}
-ibias ibias 0 1n
-rbias ibias 0 1t
-cbias ibias 0 0.5p
+* bias input: 1 nA through an nfet cascode
+ibs bsrc 0 1n
+cbs bsrc 0 0.5p
+vbc bcas 0 0.7
+xbc ibias bcas bsrc 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input sources
 ii1 0 in1 0
@@ -16,21 +18,25 @@ cin2 in2 0 0.5p
 
 xcore vdd 0 ibias in1 in2 outp outn i_osc i_dac i_cmp i_steer core
 
-* outputs held as the steer and the next stages would hold them
-voutp outp 0 {vdd-0.4}
-voutn outn 0 0.35
+* next stages: steer cell to vc, vc held at the ramp mean
+xsteer vdd 0 i_steer outp outn vc steer steer
+vvc vc 0 0.9
+vst st 0 {vdd}
+rst st steer 1k
 vosc i_osc 0 0.9
 vdac i_dac 0 0.35
 vcmp i_cmp 0 0.4
-vsteer i_steer 0 0.35
 
 .control
-save i(voutp) i(voutn)
-dc ii1 -6n 6n 12n ii2 -6n 6n 12n
-let iout = i(voutp) + i(voutn)
-let gain_per_na = (iout[3] - iout[2] - iout[1] + iout[0]) / (4 * 36e-18) * 1e-9
-let offset_na = (iout[0] + iout[1] + iout[2] + iout[3]) / 4 * 1e9
+save i(vvc)
+dc ii1 -6n 6n 6n ii2 -6n 6n 6n
+* ii1 is the inner sweep; the product is the current that the steer cell delivers into vc
+let iout = i(vvc)
+let gain_per_na = (iout[8] - iout[6] - iout[2] + iout[0]) / (4 * 36e-18) * 1e-9
+let offset_na = iout[4] * 1e9
 echo gain_per_na = $&gain_per_na
 echo offset_na = $&offset_na
+let product_pp_na = iout[8] * 1e9
+echo product_pp_na = $&product_pp_na
 .endc
 .end

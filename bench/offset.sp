@@ -9,11 +9,11 @@ vsteer steer_drive 0 {vdd*steer_level}
 
 .control
 save v(fout)
-tran 10n 280u
+tran 100n 250u
 wrdata fout_dump.dat v(fout)
 alterparam steer_level=1
 reset
-tran 10n 280u
+tran 100n 250u
 wrdata fout_vc.dat v(fout)
 .endc
 .end

@@ -1,87 +1,82 @@
 osc testbench
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param iprod=0
 
-* supplies, 10 us ramp
+* supplies, 10 us ramp; vsup feeds only the osc and its charge current
 vsup vdd 0 pwl(0 0 10u {vdd})
+vref_supply vdd_ref 0 pwl(0 0 10u {vdd})
 vlogic vdd_logic 0 {vdd}
 
-* charge current, cascode output model
-ich vdd vc {20n+iprod}
-rch vc vdd 1T
-cch vc vdd 10f
+* charge current, cascoded pmos mirror as in the bias block
+iref charge_gate 0 {20n+iprod}
+xmr charge_gate charge_gate vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmo charge_a charge_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmc vc charge_cascode charge_a vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+vcascode charge_cascode 0 pwl(0 0 10u {vdd-1.0})
 
-* comparator bias current
+* comparator starving current
 icmp vdd i_cmp 10n
-rcmp i_cmp vdd 1T
-ccmp i_cmp vdd 10f
+rcmp i_cmp 0 100G
+ccmp i_cmp 0 0.5p
 
 xosc vdd 0 vc i_cmp fout osc
 
-* synchroniser input as load
+* next stage: flip-flop clocked through 1 kohm with 1 ns edges
 vclock clock_in 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclock clock_in clock 1k
 xload clock fout 0 0 vdd_logic vdd_logic sync sky130_fd_sc_hd__dfxtp_1
 
 .control
-save v(vc) v(fout) i(vsup) v(vdd) v(xosc.pulse) v(xosc.set_b) v(xosc.edge) v(xosc.clear_b) v(xosc.floor) v(xosc.sense) v(xosc.trip) v(xosc.delay)
-tran 2n 240u
-meas tran vdd_level avg v(vdd) from=100u to=101u
+save v(vdd) v(vc) v(fout) i(vsup) v(xosc.pulse) v(xosc.trip_b) v(xosc.done_b) v(xosc.done_fast) v(xosc.trip) v(xosc.done) v(xosc.pulse_b) v(xosc.phase) v(xosc.phase_b) v(xosc.floor)
+tran 1n 190u 0 5n
+meas tran vdd_level avg v(vdd) from=180u to=190u
 let half = vdd_level/2
 let low = vdd_level*0.1
 let high = vdd_level*0.9
-meas tran t_first when v(fout)=$&half cross=1 td=90u
-meas tran t_ninth when v(fout)=$&half cross=9 td=90u
-meas tran t_eleventh when v(fout)=$&half cross=11 td=90u
-let period_zero = (t_ninth - t_first)/8
-let period_us = period_zero*1e6
-meas tran vc_bottom min v(vc) from=$&t_first to=$&t_ninth
-meas tran vc_top max v(vc) from=$&t_first to=$&t_ninth
-meas tran floor_avg avg v(xosc.floor) from=$&t_first to=$&t_ninth
-meas tran supply avg i(vsup) from=$&t_first to=$&t_eleventh
-let supply_na = -supply*1e9
-meas tran reset_width trig v(xosc.pulse) val=$&half rise=1 td=$&t_first targ v(xosc.pulse) val=$&half fall=1 td=$&t_first
+meas tran t_a when v(xosc.pulse)=$&half rise=1 td=60u
+meas tran t_b when v(xosc.pulse)=$&half rise=11 td=60u
+let period = (t_b - t_a)/10
+let period_us = period*1e6
+meas tran vc_bottom_v min v(vc) from=$&t_a to=$&t_b
+meas tran vc_top_v max v(vc) from=$&t_a to=$&t_b
+meas tran supply avg i(vsup) from=$&t_a to=$&t_b
+let current_na = -supply*1e9
+let t_quiet = t_a + 3u
+meas tran reset_width trig v(xosc.pulse) val=$&half rise=1 td=$&t_quiet targ v(xosc.pulse) val=$&half fall=1 td=$&t_quiet
 let reset_width_ns = reset_width*1e9
-meas tran set_fall trig v(xosc.set_b) val=$&high fall=1 td=$&t_first targ v(xosc.set_b) val=$&low fall=1 td=$&t_first
-meas tran set_rise trig v(xosc.set_b) val=$&low rise=1 td=$&t_first targ v(xosc.set_b) val=$&high rise=1 td=$&t_first
-meas tran edge_fall trig v(xosc.edge) val=$&high fall=1 td=$&t_first targ v(xosc.edge) val=$&low fall=1 td=$&t_first
-meas tran edge_rise trig v(xosc.edge) val=$&low rise=1 td=$&t_first targ v(xosc.edge) val=$&high rise=1 td=$&t_first
-meas tran fout_rise trig v(fout) val=$&low rise=1 td=$&t_first targ v(fout) val=$&high rise=1 td=$&t_first
-let slow_edge_ns = max(vector(set_fall, set_rise, edge_fall, edge_rise, fout_rise))*1e9
-meas tran sense_fall trig v(xosc.sense) val=$&high fall=1 td=$&t_first targ v(xosc.sense) val=$&low fall=1 td=$&t_first
-meas tran trip_rise trig v(xosc.trip) val=$&low rise=1 td=$&t_first targ v(xosc.trip) val=$&high rise=1 td=$&t_first
-let sense_fall_ns = sense_fall*1e9
-let trip_rise_ns = trip_rise*1e9
 
-alterparam iprod=4.5n
-reset
-tran 2n 200u
-meas tran tp_first when v(fout)=$&half cross=1 td=90u
-meas tran tp_ninth when v(fout)=$&half cross=9 td=90u
-let period_pos = (tp_ninth - tp_first)/8
+* 10-90 % edges of the nodes that drive ordinary gates
+let slowest = 0
+foreach node xosc.trip xosc.done_b xosc.done_fast xosc.pulse xosc.trip_b xosc.pulse_b xosc.phase xosc.phase_b fout
+  meas tran edge_rise trig v($node) val=$&low rise=1 td=$&t_quiet targ v($node) val=$&high rise=1 td=$&t_quiet
+  meas tran edge_fall trig v($node) val=$&high fall=1 td=$&t_quiet targ v($node) val=$&low fall=1 td=$&t_quiet
+  if edge_rise > slowest
+    let slowest = edge_rise
+  end
+  if edge_fall > slowest
+    let slowest = edge_fall
+  end
+end
+let slowest_edge_ns = slowest*1e9
 
-alterparam iprod=-4.5n
-reset
-tran 2n 240u
-meas tran tn_first when v(fout)=$&half cross=1 td=90u
-meas tran tn_ninth when v(fout)=$&half cross=9 td=90u
-let period_neg = (tn_ninth - tn_first)/8
-
-let t_fixed = (period_pos*24.5 - period_neg*15.5)/9
-let fixed_time_pct = 100*t_fixed/period_zero
-let shift_pos_pct = 100*(period_zero/period_pos - 1)
-let shift_neg_pct = 100*(period_zero/period_neg - 1)
 echo "period_us = $&period_us"
-echo "fixed_time_pct = $&fixed_time_pct"
 echo "reset_width_ns = $&reset_width_ns"
-echo "slow_edge_ns = $&slow_edge_ns"
-echo "vc_bottom = $&vc_bottom"
-echo "vc_top = $&vc_top"
-echo "supply_na = $&supply_na"
-echo "shift_pos_pct = $&shift_pos_pct"
-echo "shift_neg_pct = $&shift_neg_pct"
-echo "floor_v = $&floor_avg"
-echo "sense_fall_ns = $&sense_fall_ns"
-echo "trip_rise_ns = $&trip_rise_ns"
+echo "slowest_edge_ns = $&slowest_edge_ns"
+echo "vc_bottom_v = $&vc_bottom_v"
+echo "vc_top_v = $&vc_top_v"
+echo "current_na = $&current_na"
+set period_base = $&period
+set half_level = $&half
+
+* second charge current for the fixed time, t = c dv / i + t_fixed
+alterparam iprod = 5e-9
+reset
+save v(vdd) v(xosc.pulse)
+tran 1n 190u 0 5n
+meas tran t_c when v(xosc.pulse)=$half_level rise=1 td=60u
+meas tran t_d when v(xosc.pulse)=$half_level rise=11 td=60u
+let period_step = (t_d - t_c)/10
+let t_fixed = ($period_base*20e-9 - period_step*25e-9)/(20e-9 - 25e-9)
+let fixed_time_pct = 100*t_fixed/$period_base
+echo "fixed_time_pct = $&fixed_time_pct"
 .endc
 .end

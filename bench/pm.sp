@@ -2,9 +2,11 @@ pm: loop gain of the input loop (go) and the splitter loop by tian probes
 .param i1dc=0 i2dc=0
 
 vsup vdd 0 {vdd}
-ibias ibias 0 1n
-rbias ibias 0 1t
-cbias ibias 0 0.5p
+* bias input: 1 nA through an nfet cascode
+ibs bsrc 0 1n
+cbs bsrc 0 0.5p
+vbc bcas 0 0.7
+xbc ibias bcas bsrc 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input sources
 ii1 0 in1 {i1dc}
@@ -25,12 +27,13 @@ vprobe2 in2 sp_out dc 0 ac 0
 iprobe2 0 in2 dc 0 ac 0
 
 * next stages
-voutp outp 0 {vdd-0.4}
-voutn outn 0 0.35
+xsteer vdd 0 i_steer outp outn vc steer steer
+vvc vc 0 0.9
+vst st 0 {vdd}
+rst st steer 1k
 vosc i_osc 0 0.9
 vdac i_dac 0 0.35
 vcmp i_cmp 0 0.4
-vsteer i_steer 0 0.35
 
 .control
 save v(in1) v(in2) i(vprobe1) i(vprobe2)
@@ -82,6 +85,15 @@ while k < n
     end
   end
   let k = k + 1
+end
+* a loop that never crosses unity gain is broken, so report it as zero margin
+if pm1 ge 360
+  let pm1 = 0
+  let fc1 = 0
+end
+if pm2 ge 360
+  let pm2 = 0
+  let fc2 = 0
 end
 echo pm_input_deg = $&pm1
 echo pm_splitter_deg = $&pm2

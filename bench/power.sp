@@ -8,7 +8,7 @@ vsteer steer_drive 0 {vdd}
 
 .control
 save v(fout) i(vsup)
-tran 10n 200u
+tran 100n 200u
 meas tran t_start when v(fout)=0.9 cross=4
 meas tran t_stop when v(fout)=0.9 cross=14
 meas tran supply_avg avg i(vsup) from=$&t_start to=$&t_stop

@@ -9,11 +9,11 @@ vsteer steer_drive 0 pwl(0 {vdd*ramp_from} 10u {vdd})
 
 .control
 save v(fout)
-tran 10n 400u
+tran 100n 400u
 wrdata fout_ramp.dat v(fout)
 alterparam ramp_from=1
 reset
-tran 10n 250u
+tran 100n 250u
 wrdata fout_settled.dat v(fout)
 .endc
 .end

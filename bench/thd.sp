@@ -9,7 +9,7 @@ vsteer steer_drive 0 {vdd}
 
 .control
 save v(fout)
-tran 10n 3.02m
+tran 100n 3.02m
 wrdata fout_thd.dat v(fout)
 .endc
 .end

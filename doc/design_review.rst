@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. Each finding below is a failing case that they worked by hand, with the fix taken into the design and the test or run that covers it. Severity is that of the finding as raised. Rows marked as not yet covered name the part of the design that will carry the test, and stand on the pending list until then.
+The plan was reviewed before design work by readers who had no part in it, and a second reading of the plan and the specification followed. Each finding below is a failing case worked by hand, with the fix taken into the design and the test or run that covers it. Severity is that of the finding as raised. Rows marked as not yet covered name the part of the design that will carry the test, and stand on the pending list until then.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,8 @@ The plan was reviewed before design work by readers who had no part in it. Each 
      - medium
      - The logic's reset state is steer at vc and trim 0, which every whole-circuit bench applies. The model will take the DAC's sign and levels from transistors.
      - Not built yet: offset_cal on the model, and the recorded d_cosim calibration at typical.
+   * - R2.1
+     - The 20 nA charging current is a 20-fold copy of a 1 nA diode, so that diode's noise is copied too. Two 16-period windows then differ by about 0.025 nA rms, 0.075 nA at 3 sigma against the 0.028 nA allowed, and the offset budget sums to 0.129 nA against 0.1 nA. A model with independent period jitter does not show it.
+     - high
+     - The noise bench takes the charging branch's current noise from .noise and integrates it over the difference of two windows 17 periods apart, with flicker noise included. The first bias read 0.054 nA at 3 sigma at typical, so the case holds. The fix (a gate filter of at least 10 ms on the charging mirror, bypassed while the bias settles, and output devices large enough for their own flicker noise) is on the pending list until the row is met. The model will take its window noise from the same spectrum.
+     - window_noise row of the project's configuration (noise bench, every corner). The model's use of the spectrum is not built yet.

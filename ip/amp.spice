@@ -3,22 +3,26 @@
 .subckt amp_sinh vdd vss vp vn pbias src snk
 
 * follower a: ma carries the bias, mb the vn branch
-xma da vp x vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; ic 0.035 at 8 nA, w/l 2
-xmf x da vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long sink, raises da above x
+xma da vp x vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; w/l 2, ic 0.004 at 8 nA, gm/id 25
+xmf x da vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; w/l 0.1, ic 0.09 at 9 nA, gate area damps the follower loop
 xpa da pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias source, unit of the diode
-xmb dm vn x vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches ma
+xmb db vn x vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches ma
+xmk dm vn db vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt cascode on its own gate, holds db near da against dibl
 xpm dm dm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror up to 8 nA, l 4 for output resistance
 xpo src dm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches pm
 
 * follower b: mc carries the bias, md the vp branch
 xmc dc vn y vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches ma
-xmg y dc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches mf
+xmg y dc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; matches mf
 xpc dc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches pa
-xmd snk vp y vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches ma
+xmd dd vp y vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches ma
+xmj snk vp dd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches mk
 
 * wire load estimate
 cw_x x vss 1f
+cw_db db vss 1f
 cw_y y vss 1f
+cw_dd dd vss 1f
 cw_da da vss 1f
 cw_dc dc vss 1f
 cw_dm dm vss 1f

@@ -105,9 +105,12 @@ xncd nc nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.
 xnrt vref vref vs vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a sixteenth of ma, x sits 0.1 V above vs
 xnrb vs vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot in triode, vs about 2 ut
 
-* start-up: the supply ramp couples su high, pulling the mirror gate down until the mirror conducts
-xpsu vdd su vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gate capacitor to vdd, about 50 fF
-xnsu ibias su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pull-down
+* start-up
+* The supply ramp couples su high. su pulls both the mirror gate and the cascode gate down, because
+* with pc at vdd the cascodes block every branch and the loop through ng has a zero-current state.
+xpsu vdd su vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gate capacitor to vdd, about 130 fF
+xnsu ibias su vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pull-down, l 4 keeps its off leakage out of the reference
+xnsp pc su vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pull-down on the cascode gate
 xnsr su ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; release once ng conducts
 
 * wire load estimate
@@ -115,4 +118,5 @@ cw_pc pc vss 2f
 cw_ng ng vss 2f
 cw_nc nc vss 1f
 cw_vref vref vss 2f
+cw_su su vss 1f
 .ends bias
