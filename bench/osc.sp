@@ -26,7 +26,7 @@ rclock clock_in clock 1k
 xload clock fout 0 0 vdd_logic vdd_logic sync sky130_fd_sc_hd__dfxtp_1
 
 .control
-save v(vdd) v(vc) v(fout) i(vsup) v(xosc.pulse) v(xosc.trip_b) v(xosc.done_b) v(xosc.done_fast) v(xosc.trip) v(xosc.done) v(xosc.pulse_b) v(xosc.phase) v(xosc.phase_b) v(xosc.floor)
+save v(vdd) v(vc) v(fout) i(vsup) v(xosc.pulse) v(xosc.trip_b) v(xosc.trip) v(xosc.done) v(xosc.pulse_b) v(xosc.phase) v(xosc.phase_b) v(xosc.master_phase) v(xosc.master_phase_b) v(xosc.floor)
 tran 1n 190u 0 5n
 meas tran vdd_level avg v(vdd) from=180u to=190u
 let half = vdd_level/2
@@ -36,6 +36,9 @@ meas tran t_a when v(xosc.pulse)=$&half rise=1 td=60u
 meas tran t_b when v(xosc.pulse)=$&half rise=11 td=60u
 let period = (t_b - t_a)/10
 let period_us = period*1e6
+meas tran t_fa when v(fout)=$&half rise=1 td=60u
+meas tran t_fb when v(fout)=$&half rise=5 td=60u
+let fout_period_us = (t_fb - t_fa)/8*1e6
 meas tran vc_bottom_v min v(vc) from=$&t_a to=$&t_b
 meas tran vc_top_v max v(vc) from=$&t_a to=$&t_b
 meas tran supply avg i(vsup) from=$&t_a to=$&t_b
@@ -44,9 +47,10 @@ let t_quiet = t_a + 3u
 meas tran reset_width trig v(xosc.pulse) val=$&half rise=1 td=$&t_quiet targ v(xosc.pulse) val=$&half fall=1 td=$&t_quiet
 let reset_width_ns = reset_width*1e9
 
-* 10-90 % edges of the nodes that drive ordinary gates
+* 10-90 % edges of the nodes that drive ordinary gates; trip, delay, done and
+* rearm feed starved or rearm devices only
 let slowest = 0
-foreach node xosc.trip xosc.done_b xosc.done_fast xosc.pulse xosc.trip_b xosc.pulse_b xosc.phase xosc.phase_b fout
+foreach node xosc.trip_b xosc.pulse xosc.pulse_b xosc.master_phase xosc.master_phase_b xosc.phase xosc.phase_b fout
   meas tran edge_rise trig v($node) val=$&low rise=1 td=$&t_quiet targ v($node) val=$&high rise=1 td=$&t_quiet
   meas tran edge_fall trig v($node) val=$&high fall=1 td=$&t_quiet targ v($node) val=$&low fall=1 td=$&t_quiet
   if edge_rise > slowest
@@ -59,6 +63,7 @@ end
 let slowest_edge_ns = slowest*1e9
 
 echo "period_us = $&period_us"
+echo "fout_period_us = $&fout_period_us"
 echo "reset_width_ns = $&reset_width_ns"
 echo "slowest_edge_ns = $&slowest_edge_ns"
 echo "vc_bottom_v = $&vc_bottom_v"
