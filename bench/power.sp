@@ -7,7 +7,7 @@ ii2 0 iin2 0
 vsteer steer_drive 0 {vdd}
 
 .control
-save v(fout) i(vsup)
+save v(fout) v(vdd) i(vsup)
 tran 100n 200u
 meas tran t_start when v(fout)=0.9 cross=4
 meas tran t_stop when v(fout)=0.9 cross=14

@@ -21,7 +21,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - The steered node (amp and DAC drains) rides the ramp only when connected to vc, so equal counts leave 20 nA x dC/C, 1 to 2 nA, beyond the trim range.
      - high
      - Separate sourced and sunk outputs (outp, outn) held at fixed voltages by cascode switch pairs, so vc sees the same drains in both states.
-     - The steer bench prints the vc capacitance difference between the states. offset_raw is taken from counts in both states. The model's use of the measured capacitances is not built yet.
+     - steer_cap row of the project's configuration (steer bench, every corner, at 4.75 nA sourced and 0.25 nA sunk). offset_raw is taken from counts in both states. The difference at the calibration's own operating point, and the model's use of the measured capacitances, are not built yet and are on the pending list.
    * - DR3
      - A 1 G source model takes 0.4 to 0.9 nA from each input near vref, so the function rows err by 13 to 30 % while the gain bench cancels it.
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - A starved Schmitt gives 0.45 to 0.9 us edges. An unstarved gate after it burns 1.2 to 2.5 uW, and a 1 us fixed time costs 12 % of the shift and -40 dB of THD.
      - high
      - Every gate that sees a slow edge is starved from i_cmp. A regenerative stage gives a full-swing reset pulse of fixed width. The fixed time stays under 3 % of the period.
-     - power row; function and thd rows; the osc bench prints the fixed time, reset width and slowest edge at every corner.
+     - power row; function and thd rows; osc_fixed_time and osc_slow_edges rows of the project's configuration (osc bench, every corner), which also prints the reset width. The fixed time is 5.9 % at typical and stands on the pending list.
    * - DR5
      - Mirrors sized for matching put several pF on the 1 nA gate: 5 ms to start, and a reference window taken while the bias settles is off by 0.84 to 1.5 nA.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - Resetting vc to vss takes the sink branch at (+6, -6) out of saturation, so the shift reads -20.3 % and the second harmonic rises.
      - medium
      - The ramp resets to a held low level, and vc keeps clear of both rails. The steer cascodes need more room than the plan gave, so the window is 0.5 V from either rail.
-     - function and thd rows at slow_cold; the osc bench prints the ramp's bottom and top.
+     - function and thd rows at slow_cold; osc_ramp_bottom row of the project's configuration (osc bench, every corner), which also prints the ramp's top.
    * - DR9
      - A swapped trim sign or steer polarity passes every check that follows the logic's own convention, and an undefined reset state makes the whole-circuit benches ambiguous.
      - medium

@@ -1,4 +1,6 @@
 Oscillator output wrong under the simulator's default step control
 =================================================================
 
-With the time step limited to 5 ns the oscillator toggles fout once a period and its periods are regular. The whole-circuit benches run long transients with ngspice's default step control, and there fout gained extra edges 13 to 680 ns after a real one, one edge was missed, and some resets came early, so the mean period read 9.2 us for 10.9 us. Both latches of the toggle were seen to flip within one step after a cut step, a numerical jump rather than a real input. Starving the hold inverters of both latches to 5 to 10 nA removed it at 5 ns steps only.
+With the time step limited to 5 ns the oscillator toggled fout once a period and its periods were regular. The whole-circuit benches run long transients with ngspice's own step control, and there fout gained extra edges 13 to 680 ns after a real one, one edge was missed, and some resets came early, so the mean period read 9.2 us for 10.9 us. Both latches of the toggle were seen to flip within one step after a cut step, a numerical jump rather than a real input.
+
+The cause was the charge tolerance. ngspice's default chgtol of 1e-14 C is more than the whole charge on a 5 fF node at 1.8 V, so the truncation-error control never held the step on the oscillator's small nodes. Every simulation now runs with chgtol = 1e-17 C, abstol = 1e-15 A and gmin = 1e-15 S, set once in the configuration's [spice] options. In a 120 us whole-circuit run at typical fout then has one edge a period, and the run takes 103 s, against 115 s with the defaults.
