@@ -16,6 +16,7 @@ SHIFT_PERIODS = 8
 CARRIER_HZ = 1e3
 RAMP_END = 10e-6
 NOMINAL_PERIOD = 10e-6
+FULL_PERIOD_FACTOR = 1.5
 
 
 def fout_edges(folder, name, vdd):
@@ -70,17 +71,29 @@ def offset(folder, vdd):
     return {"offset_signed_na": value, "offset_raw_na": abs(value)}
 
 
+def full_periods_end(edges, settled_period, count=3):
+    """End of the first run of count full periods, each within a factor of the settled one."""
+    periods = np.diff(edges)
+    full = (periods >= settled_period / FULL_PERIOD_FACTOR) & (periods <= settled_period * FULL_PERIOD_FACTOR)
+    for start in range(full.size - count + 1):
+        if full[start:start + count].all():
+            return edges[start + count]
+    raise measure.MeasurementError(f"no {count} full periods in a row")
+
+
 def startup(folder, vdd):
-    ramp_end = RAMP_END
     edges = fout_edges(folder, "fout_ramp.dat", vdd)
-    after = edges[edges > ramp_end]
+    settled = fout_edges(folder, "fout_settled.dat", vdd)
+    settled_period = measure.mean_period(settled, SHIFT_PERIODS)
+    after = edges[edges > RAMP_END]
     if after.size < 4:
         raise measure.MeasurementError("fewer than three full periods after the supply ramp")
-    settled = fout_edges(folder, "fout_settled.dat", vdd)
-    early = window(edges, ramp_end + 150e-6)
+    early = window(edges, RAMP_END + 150e-6)
     reference = window(settled, settled[2])
+    short = np.diff(edges) < settled_period / FULL_PERIOD_FACTOR
     return {
-        "t_run_us": (after[3] - ramp_end) * 1e6,
+        "t_run_us": (full_periods_end(after, settled_period) - RAMP_END) * 1e6,
+        "short_cycles": float(np.count_nonzero(short)),
         "window_err_pct": (early / reference - 1.0) * 100.0,
     }
 

@@ -67,6 +67,17 @@ def test_startup_counts_from_the_ramp_end(tmp_path):
     assert abs(figures["window_err_pct"]) < 0.1
 
 
+def test_startup_skips_a_burst_of_glitches(tmp_path):
+    burst = np.arange(6e-6, 15e-6, 11e-9)
+    ramps = trains.edge_times(duration=300e-6, mean=20e-9, amplitude=0.0) + 40e-6
+    time, value = trains.toggle_waveform(np.concatenate([burst, ramps]), vdd=VDD, step=2e-9)
+    np.savetxt(tmp_path / "fout_ramp.dat", np.column_stack([time, value]))
+    write_train(tmp_path, "fout_settled.dat", 20e-9)
+    figures = post.startup(str(tmp_path), VDD)
+    assert figures["t_run_us"] == pytest.approx(30 + 3 * 10, abs=0.1)
+    assert figures["short_cycles"] >= 700
+
+
 def test_oscillator_that_never_starts_fails(tmp_path):
     time = np.linspace(0, 300e-6, 1000)
     np.savetxt(tmp_path / "fout_ramp.dat", np.column_stack([time, np.zeros_like(time)]))
