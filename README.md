@@ -54,4 +54,6 @@ The project needs `signoff`, the sign-off command installed on this machine, alo
 
 ## Benches
 
-Every bench feeds the signal inputs as current sources with 100 G in parallel with 0.5 pF, ibias as a 1 nA source under an NMOS cascode, and logic inputs through 1 k with 1 ns edges. The whole-circuit benches (func, thd, offset, startup, power) share bench/whole.spice, which loads fout with a sky130_fd_sc_hd__dfxtp_1 and holds steer at vc and trim at 0, the calibration logic's reset state. Each function point is its own transient from its own operating point, and its shift is taken over the last 8 periods. THD is fitted by least squares to 1/T of each period placed at its midpoint (cierzo/measure.py). The noise bench takes the charging current's spectrum from .noise, because ngspice devices are silent in transient, and integrates it over the difference of two 16-period windows 17 periods apart.
+Every bench feeds the signal inputs as current sources with 100 G in parallel with 0.5 pF, ibias as a 1 nA source under an NMOS cascode, and logic inputs through 1 k with 1 ns edges. The whole-circuit benches (func, thd, offset, startup, power) share bench/whole.spice, which loads fout with a sky130_fd_sc_hd__dfxtp_1 and holds steer at vc and trim at 0, the calibration logic's reset state. Each function point is its own transient from its own operating point, and its shift is taken over the last 8 periods. THD is fitted by least squares to 1/T of each period placed at its midpoint (cierzo/measure.py). The startup bench counts from the end of a 10 us supply ramp to the end of the third of three consecutive full periods, each within a factor of 1.5 of a settled run's period; shorter cycles are printed as short_cycles. The noise bench takes the charging current's spectrum from .noise, because ngspice devices are silent in transient, and integrates it over the difference of two 16-period windows 17 periods apart.
+
+Every simulation runs with chgtol = 1e-17 C and abstol = 1e-15 A, because the default charge tolerance exceeds the charge on the oscillator's small nodes, and with gear integration, because trapezoidal integration stopped the slow_cold transients (doc/failures/).
