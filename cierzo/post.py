@@ -67,6 +67,9 @@ def offset_na(dump_window, vc_window):
 def offset(folder, vdd):
     dump = fout_edges(folder, "fout_dump.dat", vdd)
     connected = fout_edges(folder, "fout_vc.dat", vdd)
+    for name, edges in (("dump", dump), ("vc", connected)):
+        if edges.size < 3:
+            raise measure.MeasurementError(f"fout does not run with the product at {name}")
     value = offset_na(window(dump, dump[2]), window(connected, connected[2]))
     return {"offset_signed_na": value, "offset_raw_na": abs(value)}
 

@@ -53,6 +53,14 @@ def test_offset_sign_and_size(tmp_path):
     assert figures["offset_raw_na"] == pytest.approx(0.5, abs=0.01)
 
 
+def test_offset_of_a_stopped_oscillator_fails(tmp_path):
+    time = np.linspace(0, 300e-6, 1000)
+    np.savetxt(tmp_path / "fout_dump.dat", np.column_stack([time, np.full_like(time, VDD)]))
+    write_train(tmp_path, "fout_vc.dat", 20e-9)
+    with pytest.raises(measure.MeasurementError):
+        post.offset(str(tmp_path), VDD)
+
+
 def test_offset_swapped_states_change_sign(tmp_path):
     write_train(tmp_path, "fout_dump.dat", 20.5e-9)
     write_train(tmp_path, "fout_vc.dat", 20e-9)
