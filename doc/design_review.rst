@@ -36,7 +36,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - Mirrors sized for matching put several pF on the 1 nA gate: 5 ms to start, and a reference window taken while the bias settles is off by 0.84 to 1.5 nA.
      - high
      - A start-up circuit in bias, at most 1 pF on each 1 nA gate node, and a wait of 1500 clocks in the calibration logic before the reference window.
-     - startup row. The startup bench also prints the frequency error of a 16-period window 150 us after the ramp against a settled run. The wait in the logic is not built yet.
+     - startup row, open at slow_cold where the supply ramp does not converge. The startup bench also prints the frequency error of a 16-period window 150 us after the ramp against a settled run, 3.7 % at typical and 2.5 % at fast_hot, which stands on the pending list. The wait in the logic is not built yet.
    * - DR6
      - Holding each function point 100 us leaves 20 pA branches unsettled, and two signs come out wrong.
      - high

@@ -35,7 +35,37 @@ The multiplier is class AB throughout. Three identical sinh transconductors in w
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of .ci/run (`make test`, whose `signoff run signoff/cierzo.toml` took 48 minutes on 8 cores) in a clean clone of commit 47916b3, on 2026-12-23. All are from the schematic, with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification judges on the extracted core (gain, THD, phase margin) are met here on the schematic only. The verdict of that run is SIGNOFF OPEN: every failed row is on signoff/pending.
+
+| Row | Limit | Typical | Worst over corners | Met |
+|---|---|---|---|---|
+| function_tt: shift error at (±6 nA)·(±6 nA) | ≤ 15 % at typical | 8.2 % | | yes |
+| function | ≤ 15 % every corner | 8.2 % | 11.6 % (slow_cold) | yes |
+| gain | 0.1125 to 0.1375 per nA | 0.1250 | 0.1232 (fast_hot) | yes, schematic |
+| thd_tt | ≤ -30 dB at typical | -29.5 dB | | no |
+| thd | ≤ -26 dB every corner | -29.5 dB | -28.8 dB (fast_hot) | yes, schematic |
+| thd_8na (stretch) | ≤ -30 dB | -29.1 dB | not measured at slow_cold | no |
+| offset_raw | ≤ 1.55 nA, 20 seeds | 0.058 and 0.28 nA in the 2 seeds that ran | 54 of 60 seeds stop oscillating | no |
+| offset_cal, cal_time, model_gain, jitter | | the model is not built | | no |
+| pm_splitter | ≥ 45° | 68.6° | 67.8° (slow_cold, -8 nA) | yes, schematic |
+| pm_input | ≥ 45° | 68.6° | 66.9° (slow_cold, -8 nA) | yes, schematic |
+| startup | ≤ 100 us | 69.3 us | not measured at slow_cold | no |
+| power | ≤ 360 nW at typical | 211 nW | | yes |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | the calibration logic is not built | | no |
+
+The project's own rows, which hold the plan's rules for single blocks:
+
+| Row | Limit | Typical | Worst over corners | Met |
+|---|---|---|---|---|
+| window_noise: two 16-period windows, 3 sigma | ≤ 0.028 nA | 0.054 nA | 0.061 nA (fast_hot) | no |
+| osc_period | 8 to 13 us | 10.07 us | 10.13 us (slow_cold) | yes |
+| osc_fixed_time | ≤ 3 % | 5.9 % | 7.7 % (slow_cold) | no |
+| osc_slow_edges | ≤ 30 ns | 9.0 ns | 20.9 ns (fast_hot) | yes |
+| osc_ramp_bottom | ≥ 0.25 V | 0.58 V | 0.53 V (fast_hot) | yes |
+| steer_cap | ≤ 0.1 fF | 0.060 fF | 0.084 fF (fast_hot) | yes |
+| dac_sign | 1 | 1 | 1 | yes |
+
+At typical the four shifts read +20.7 %, -21.3 %, -20.8 % and +21.2 % for ±22.5 %; the oscillator's fixed time compresses them. The planted fault (tests/faults/k_mirror_two_units.patch) fails function_tt, as it must.
 
 ## Use
 
