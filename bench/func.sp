@@ -10,26 +10,31 @@ vsteer steer_drive 0 {vdd}
 .control
 save v(fout)
 tran 100n 250u
+rusage trantime accept >> cost.txt
 wrdata fout_00.dat v(fout)
 alterparam i1=6n
 alterparam i2=6n
 reset
 tran 100n 250u
+rusage trantime accept >> cost.txt
 wrdata fout_pp.dat v(fout)
 alterparam i1=6n
 alterparam i2=-6n
 reset
 tran 100n 250u
+rusage trantime accept >> cost.txt
 wrdata fout_pm.dat v(fout)
 alterparam i1=-6n
 alterparam i2=6n
 reset
 tran 100n 250u
+rusage trantime accept >> cost.txt
 wrdata fout_mp.dat v(fout)
 alterparam i1=-6n
 alterparam i2=-6n
 reset
 tran 100n 250u
+rusage trantime accept >> cost.txt
 wrdata fout_mm.dat v(fout)
 .endc
 .end

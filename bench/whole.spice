@@ -2,10 +2,11 @@
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/cierzo.spice
 
-* bias input: 1 nA sink under an nmos cascode, pin capacitance of the source
-iib ib_foot 0 1n
+* bias input: 1 nA sink under an nmos cascode, pin capacitance of the source;
+* the reference comes up with the supply, as a chip's own would
+bib ib_foot 0 i = 1n * min(1, v(vdd) / 1.4)
 rib ib_foot 0 1t
-vibc ib_gate 0 0.8
+eibc ib_gate 0 vdd 0 0.444
 xibc ibias ib_gate ib_foot 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cib ibias 0 0.5p
 

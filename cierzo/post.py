@@ -15,8 +15,12 @@ WINDOW_PERIODS = 16
 SHIFT_PERIODS = 8
 CARRIER_HZ = 1e3
 RAMP_END = 10e-6
+SLOW_RAMP_END = 1e-3
 NOMINAL_PERIOD = 10e-6
 FULL_PERIOD_FACTOR = 1.5
+# the sign decision and five magnitude bits each take a window after one
+# settling period, so the last trial starts six window spacings after the reference
+LAST_TRIAL = 6
 
 
 def fout_edges(folder, name, vdd):
@@ -33,16 +37,46 @@ def shift_error_pct(shifts):
     return max(errors.values()), errors
 
 
+def run_cost(path):
+    """CPU seconds and accepted time points summed over the transients that ngspice's rusage wrote."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as error:
+        raise measure.MeasurementError(f"can't read {path}: {error}") from error
+    totals = {"Transient analysis time": 0.0, "Accepted timepoints": 0.0}
+    counts = dict.fromkeys(totals, 0)
+    for line in lines:
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if name not in totals:
+            raise measure.MeasurementError(f"{path}: unexpected line {line!r}")
+        try:
+            totals[name] += float(value)
+        except ValueError as error:
+            raise measure.MeasurementError(f"{path}: unreadable line {line!r}") from error
+        counts[name] += 1
+    if not counts["Transient analysis time"] or counts["Transient analysis time"] != counts["Accepted timepoints"]:
+        raise measure.MeasurementError(f"{path}: no complete cost record")
+    return totals["Transient analysis time"], totals["Accepted timepoints"]
+
+
 def func(folder, vdd):
-    rest = measure.mean_period(fout_edges(folder, "fout_00.dat", vdd), SHIFT_PERIODS)
+    records = {"00": fout_edges(folder, "fout_00.dat", vdd)}
+    records.update({point: fout_edges(folder, f"fout_{point}.dat", vdd) for point in POINTS})
+    rest = measure.mean_period(records["00"], SHIFT_PERIODS)
     shifts = {}
     for point in POINTS:
-        period = measure.mean_period(fout_edges(folder, f"fout_{point}.dat", vdd), SHIFT_PERIODS)
+        period = measure.mean_period(records[point], SHIFT_PERIODS)
         shifts[point] = (rest / period - 1.0) * 100.0
     worst, _ = shift_error_pct(shifts)
     figures = {f"shift_{point}_pct": value for point, value in shifts.items()}
     figures["period_us"] = rest * 1e6
     figures["shift_err_pct"] = worst
+    seconds, points = run_cost(os.path.join(folder, "cost.txt"))
+    periods = sum(measure.periods(edges)[0].size for edges in records.values())
+    figures["cpu_per_period_s"] = seconds / periods
+    figures["points_per_period"] = points / periods
     return figures
 
 
@@ -101,6 +135,16 @@ def startup(folder, vdd):
     }
 
 
+def startup_slow(folder, vdd):
+    """Start-up after a slow supply ramp, against the same record's own last periods."""
+    edges = fout_edges(folder, "fout_ramp.dat", vdd)
+    after = edges[edges > SLOW_RAMP_END]
+    if after.size < SHIFT_PERIODS + 1:
+        raise measure.MeasurementError("too few periods after the supply ramp")
+    settled_period = measure.mean_period(after, SHIFT_PERIODS)
+    return {"t_run_us": (full_periods_end(after, settled_period) - SLOW_RAMP_END) * 1e6}
+
+
 def noise(folder, vdd):
     """Spread of the difference of two counting windows from the charging current's spectrum."""
     path = os.path.join(folder, "i_osc_noise.dat")
@@ -111,16 +155,27 @@ def noise(folder, vdd):
     if data.shape[1] < 2 or data.shape[0] < 10:
         raise measure.MeasurementError(f"{path}: no spectrum")
     window_s = WINDOW_PERIODS * NOMINAL_PERIOD
-    spacing_s = (WINDOW_PERIODS + 1) * NOMINAL_PERIOD
-    try:
-        variance = window_noise.difference_variance(data[:, 0], data[:, 1] ** 2, window_s, spacing_s)
-    except ValueError as error:
-        raise measure.MeasurementError(f"{path}: {error}") from error
-    sigma_na = math.sqrt(variance) * 1e9
-    return {"window_diff_sigma_na": sigma_na, "window_diff_3sigma_na": 3.0 * sigma_na}
+    figures = {}
+    for name, trials in (("window_diff", 1), ("window_diff_last", LAST_TRIAL)):
+        spacing_s = trials * (WINDOW_PERIODS + 1) * NOMINAL_PERIOD
+        try:
+            variance = window_noise.difference_variance(data[:, 0], data[:, 1] ** 2, window_s, spacing_s)
+        except ValueError as error:
+            raise measure.MeasurementError(f"{path}: {error}") from error
+        sigma_na = math.sqrt(variance) * 1e9
+        figures[f"{name}_sigma_na"] = sigma_na
+        figures[f"{name}_3sigma_na"] = 3.0 * sigma_na
+    return figures
 
 
-BENCHES = {"func": func, "thd": thd, "offset": offset, "startup": startup, "noise": noise}
+BENCHES = {
+    "func": func,
+    "thd": thd,
+    "offset": offset,
+    "startup": startup,
+    "startup_slow": startup_slow,
+    "noise": noise,
+}
 
 
 def main(argv=None):

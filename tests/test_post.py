@@ -17,6 +17,7 @@ def write_func(folder, product):
     write_train(folder, "fout_00.dat", 20e-9)
     for point, (sign1, sign2) in post.POINTS.items():
         write_train(folder, f"fout_{point}.dat", 20e-9 + sign1 * sign2 * product)
+    (folder / "cost.txt").write_text("Transient analysis time = 30\n\nAccepted timepoints = 5000\n" * 5)
 
 
 def test_exact_product_has_no_error(tmp_path):
@@ -25,6 +26,22 @@ def test_exact_product_has_no_error(tmp_path):
     assert figures["shift_err_pct"] < 0.5
     assert figures["shift_pp_pct"] == pytest.approx(22.5, abs=0.2)
     assert figures["shift_pm_pct"] == pytest.approx(-22.5, abs=0.2)
+
+
+def test_cost_per_period(tmp_path):
+    write_func(tmp_path, 0.0)
+    figures = post.func(str(tmp_path), VDD)
+    periods = 5 * (len(trains.edge_times(duration=300e-6, mean=20e-9, amplitude=0.0)) - 1)
+    assert figures["cpu_per_period_s"] == pytest.approx(150 / periods)
+    assert figures["points_per_period"] == pytest.approx(25000 / periods)
+
+
+@pytest.mark.parametrize("text", ["", "Transient analysis time = 3\n", "Accepted timepoints = x\nTransient analysis time = 3\n", "Total = 1\n"])
+def test_incomplete_cost_record_fails(tmp_path, text):
+    write_func(tmp_path, 0.0)
+    (tmp_path / "cost.txt").write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        post.func(str(tmp_path), VDD)
 
 
 def test_double_product_is_caught(tmp_path):
@@ -86,6 +103,18 @@ def test_startup_skips_a_burst_of_glitches(tmp_path):
     assert figures["short_cycles"] >= 700
 
 
+def test_slow_ramp_counts_from_its_own_end(tmp_path):
+    write_train(tmp_path, "fout_ramp.dat", 20e-9, duration=300e-6, start=1.015e-3)
+    figures = post.startup_slow(str(tmp_path), VDD)
+    assert figures["t_run_us"] == pytest.approx(15 + 3 * 10, abs=0.1)
+
+
+def test_slow_ramp_with_no_periods_after_it_fails(tmp_path):
+    write_train(tmp_path, "fout_ramp.dat", 20e-9, duration=900e-6)
+    with pytest.raises(measure.MeasurementError):
+        post.startup_slow(str(tmp_path), VDD)
+
+
 def test_oscillator_that_never_starts_fails(tmp_path):
     time = np.linspace(0, 300e-6, 1000)
     np.savetxt(tmp_path / "fout_ramp.dat", np.column_stack([time, np.zeros_like(time)]))
@@ -119,6 +148,20 @@ def test_white_noise_between_windows(tmp_path):
     figures = post.noise(str(tmp_path), VDD)
     assert figures["window_diff_sigma_na"] == pytest.approx(expected, rel=0.03)
     assert figures["window_diff_3sigma_na"] == pytest.approx(3 * expected, rel=0.03)
+
+
+def test_white_noise_does_not_grow_with_spacing(tmp_path):
+    shot = 2 * 1.602e-19 * 20e-9
+    write_spectrum(tmp_path, lambda frequency: np.full_like(frequency, shot))
+    figures = post.noise(str(tmp_path), VDD)
+    assert figures["window_diff_last_sigma_na"] == pytest.approx(figures["window_diff_sigma_na"], rel=0.03)
+
+
+def test_flicker_noise_grows_with_spacing(tmp_path):
+    flicker = 1e-26
+    write_spectrum(tmp_path, lambda frequency: flicker / frequency)
+    figures = post.noise(str(tmp_path), VDD)
+    assert figures["window_diff_last_sigma_na"] > 1.5 * figures["window_diff_sigma_na"]
 
 
 def test_four_times_the_density_doubles_the_spread(tmp_path):

@@ -1,0 +1,14 @@
+startup_slow: whole circuit after a 1 ms supply ramp, calibration logic in reset
+.include $ROOT/bench/whole.spice
+
+vsup vdd 0 pwl(0 0 1m {vdd})
+ii1 0 iin1 0
+ii2 0 iin2 0
+vsteer steer_drive 0 pwl(0 0 1m {vdd})
+
+.control
+save v(fout)
+tran 100n 1.25m
+wrdata fout_ramp.dat v(fout)
+.endc
+.end

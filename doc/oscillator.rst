@@ -1,0 +1,42 @@
+Relaxation oscillator
+=====================
+
+The oscillator turns the charging current into a frequency. A cap_mim_m3_1 ramp capacitor at vc is charged by the 20 nA branch of the bias block plus the steered product and trim currents. When vc reaches the comparator's threshold, a fixed-width pulse closes an NMOS switch that returns vc to a held floor, and a toggle changes fout once a period. The cell is redesigned from the first cut, whose starved three-stage pulse loop could rest at mid-rail with the comparator tripped (failure note "Whole circuit stops oscillating with mismatch").
+
+Design
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Part
+     - Function
+   * - ramp
+     - MIM capacitor Cr at vc. Cr·ΔV = 20 nA·(T − t_fixed) with T = 10 us at typical.
+   * - floor
+     - An NMOS diode from floor to vss with a MIM hold capacitor Cf of at least 8·Cr. It sinks the average charging current, so floor sits one gate-source voltage above vss, at least 0.25 V at fast_hot. A start-up follower from a replica of the diode charges floor to about 0.1 V below its running level after power-up and is off once floor runs, so the first periods do not wait for the resets to fill Cf.
+   * - comparator
+     - Current-starved first stage: an unbalanced NMOS pair, vc against floor, on a tail from i_cmp, with a PMOS starving load on the vc side. It trips when the vc device carries the load current, at VH = floor + n·UT·ln(D), where D is the ratio of the two devices' current densities at the trip. Both sources and bodies are common, so the body effect cancels and the step does not depend on the floor's level. The step is PTAT and grows by 15 % from 27 C to 70 C, which offsets the lower MIM capacitance of the fast corner.
+   * - regeneration
+     - The first stage's output feeds a second starved stage, and that stage's output turns on a pull-down in parallel with the vc device, limited by its own starving device to a current well above the load. The decision node therefore snaps once it starts to move. The pull-down is released through the same path when vc falls below VL = VH − hysteresis, and VL stays at least 0.1 V above floor by construction, because both thresholds are referred to floor.
+   * - pulse
+     - A one-shot clocked by the comparator's rising edge gives the reset pulse. Its width is a starved current into a small capacitor, ended by a regenerative stage, and is long enough for the switch to settle vc on floor (several Ron·Cr) at slow_cold and short enough for the fixed time at every corner. The one-shot is rearmed only after the comparator has released.
+   * - switch
+     - NMOS from vc to floor, driven by the full-swing pulse, with l above minimum for low leakage at fast_hot.
+   * - toggle
+     - A static master-slave flip-flop clocked by the pulse and its complement, with fast full-swing edges, so fout changes once a period and the next stage (a sky130_fd_sc_hd flip-flop) sees a clean edge.
+
+Every gate driven by a slow edge (the decision node, the one-shot's timing node) is starved from i_cmp, so no ordinary gate sees an edge slower than 30 ns. Every node that decides is regenerative.
+
+No stuck state
+--------------
+
+Each state of the cell is left by a current that nothing in the cell can stop:
+
+- comparator released, vc below VH: the charging current raises vc until the comparator trips;
+- comparator tripped: the one-shot fires once, and the switch takes vc to floor, below VL, so the starving load pulls the first stage back and the comparator releases;
+- pulse high: the one-shot's timing current ends it after its width, whatever the comparator does;
+- the comparator tripped at the operating point: the pulse and the switch form a loop with the comparator only through the one-shot's timing node, which moves at a fixed current, so no combination of mid-rail levels is an equilibrium.
+
+The osc bench starts from an operating point and from a supply ramp, and prints the period, the fixed time, the ramp's bottom and top, the reset width, the slowest edge on an ordinary gate and the margin VL − floor at every corner.
