@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup gmid demo test pytest signoff pending clean
+.PHONY: setup gmid demo test pytest signoff pending crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -11,6 +11,9 @@ gmid: setup
 
 demo: setup
 	signoff sim signoff/cierzo.toml func --corner typical
+
+crossings: setup
+	$(PYTHON) -m cierzo.crossings
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
