@@ -1,13 +1,20 @@
 PYTHON ?= python3
+DRAWN := bias amp splitter
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup gmid demo test pytest signoff pending crossings clean
+.PHONY: setup gmid layout layout-png demo test pytest signoff pending crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 gmid: setup
 	$(PYTHON) -m cierzo.gmid --corner tt --corner ss --corner ff
+
+layout: setup
+	$(PYTHON) -m cierzo.layout build/gds $(DRAWN)
+
+layout-png: layout
+	for cell in $(DRAWN); do $$PYTHON_EXE cierzo/layout_png.py build/gds/$$cell.gds doc/layout_$$cell.png; done
 
 demo: setup
 	signoff sim signoff/cierzo.toml func --corner typical

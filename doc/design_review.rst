@@ -62,3 +62,98 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - high
      - The noise bench takes the charging branch's current noise from .noise and integrates it over the difference of two windows 17 periods apart, with flicker noise included. The first bias read 0.054 nA at 3 sigma at typical, so the case holds. The fix (a gate filter of at least 10 ms on the charging mirror, bypassed while the bias settles, and output devices large enough for their own flicker noise) is on the pending list until the row is met. The model will take its window noise from the same spectrum.
      - window_noise row of the project's configuration (noise bench, every corner). The model's use of the spectrum is not built yet.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as netlists and run as waveforms at typical: the offset bench at three mismatch seeds with the oscillator's inner nodes saved, current kicks into the stuck state, a core-only THD transient with the in1 capacitance varied, and a whole-circuit transient with and without the trim DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - Offset bench, typical, seed 1: the operating point has vc at 1.80 V and the comparator tripped, three starved inverting stages of the pulse loop rest at mid-rail, and a 10 aC kick does not free them. 18 of 20 seeds stop.
+     - high
+     - A new oscillator on the specification's topology, with the reset on the comparator's level, regeneration below the load so the comparator always releases, and the trip step set by a geometric ratio sized for mismatch. The design was reviewed on concrete cases before it was built (see the oscillator review below).
+     - offset bench, whose 60 runs each start from an operating point and must oscillate; osc bench start cases from the operating point, from a forced trip and with the comparator's bias late (rows osc_runs_from_op, osc_runs_from_trip, osc_runs_late_bias); startup and startup_slow.
+   * - RV2
+     - 6.3 s of CPU and 530 time points per oscillator period at typical, 2.9 s without the trim DAC's 290 devices. CI took 48 minutes on this machine and 118.6 minutes on a fresh one.
+     - high
+     - Few switching nodes in the oscillator, the specification's binary-weighted DAC, and transients no longer than their measurements need.
+     - func bench, which prints cpu_per_period_s and points_per_period from ngspice's own statistics; CI wall time in the README.
+   * - RV3
+     - The core's output into a held vc at 6 nA peak reads -30.2 dB with the 0.5 pF source, -27.4 dB with 0.5 pF more on in1 and -34.7 dB with none. The core itself adds about 0.9 pF on in1.
+     - high
+     - The core's own capacitance on in1 brought to 0.3 pF or less (smaller inputs, cascode gates off in1, a lighter Go mirror), with the mismatch cost priced by the offset over 20 seeds.
+     - thd rows; project row thd_core (held-vc transient of the core, every corner).
+   * - RV4
+     - The startup bench found no operating point at slow_cold, because its 1 nA sink pulled ibias below ground with the supply at 0 V. The bias start-up was a pulse coupled through 130 fF, so a slow ramp may not start it.
+     - medium
+     - The bias source comes up with the supply in every whole-circuit bench, and the start-up senses the mirror's current, so it works at any ramp rate.
+     - startup row at every corner; startup_slow row (1 ms ramp) at slow_cold and fast_hot; bias_startup rows (10 us and 1 ms ramps of the bias block alone).
+   * - RV5
+     - The window-noise row compared windows 17 periods apart, while the last trial of the search comes about 1 ms after its reference, where flicker noise weighs more.
+     - medium
+     - The noise bench prints the difference at the last trial's spacing too, as row window_noise_last, and the offset budget below is taken from measured parts.
+     - window_noise and window_noise_last rows; offset_cal on the model when it is built.
+   * - RV6
+     - The function row at slow_cold read 11.6 % against 15 %, mostly from a 7.7 % fixed time.
+     - low
+     - The new oscillator's fixed time is held under 3 % at every corner.
+     - function; osc_fixed_time.
+
+Oscillator review
+-----------------
+
+The new oscillator was proposed as a ramp capacitor reset to a held floor by a fixed-width pulse that a one-shot made from the comparator's rising edge, with the comparator's threshold a PTAT step above the floor. Before it was built, the proposal was reviewed on concrete cases: a tripped comparator at the operating point, every corner with 3-sigma mismatch, 10 us and 1 ms supply ramps with the comparator's bias late, the floor above the comparator's low threshold, the fixed time with real node capacitances, the frequency against the charging current, power and simulation cost. The stuck state and the supply ramps were worked by arithmetic. The threshold step, the release point and the floor were taken from DC sweeps of the first cell's comparator stage at three corners and over 20 mismatch seeds at tt and ff, because the proposal keeps that stage. No transient was run for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - OR1
+     - An edge-triggered reset, rearmed only on release, leaves a DC solution with vc at the top rail, the comparator tripped and the one-shot spent. The loop from vc to the pulse has zero gain there, so a transient started in that state never leaves it.
+     - high
+     - The switch is on whenever the comparator is tripped. Every DC solution with the comparator tripped then has vc at the floor, which contradicts the trip.
+     - osc bench, runs_from_trip (vc forced to vdd by an initial condition) at every corner.
+   * - OR2
+     - A pull-down strong enough to regenerate, limited above the load current, never releases: in DC sweeps the first stage stayed tripped down to vc = 0 V at all three corners, so the cell would stop after its first reset.
+     - high
+     - The regeneration current stays below the load (about half of it, from one mirror), so a release point exists at every corner and seed.
+     - osc bench, floor_margin_v and runs_from_op at every corner and over 20 seeds.
+   * - OR3
+     - The first cell's trip step is set by the difference of two starved currents. Over 20 seeds at tt, 7 never trip and the others give steps of 0.157 to 0.731 V against 0.237 V.
+     - high
+     - The step is set by a geometric ratio around one current, with devices sized for mismatch.
+     - osc bench with 20 seeds at typical; the offset bench's 60 runs.
+   * - OR4
+     - Unequal lengths in the input pair make the step move by -14 % and +27 % at ss and ff, so the fast corner keeps little margin inside 8 to 13 us.
+     - medium
+     - Equal lengths in the pair, and a typical period that places ss and ff symmetrically inside the range.
+     - osc_period row at every corner.
+   * - OR5
+     - The decision node moves first at 2.5 to 5 nA on about 3 fF over half the supply before regeneration can start: 0.6 to 1.1 us, 6 to 11 % of the period.
+     - high
+     - Regeneration inside the first stage, so the decision is taken within millivolts.
+     - osc_fixed_time row at every corner.
+   * - OR6
+     - A floor of 0.25 V would take the steer cell's NMOS cascode out of saturation, as DR8 found for a reset to vss.
+     - medium
+     - The floor stays at least 0.15 V above outn's 0.35 V at every corner.
+     - osc bench, floor_margin_v row.
+   * - OR7
+     - With the comparator's bias late, vc passes the threshold before the comparator can decide, and an edge-triggered reset lands in the OR1 state at either ramp rate.
+     - medium
+     - Covered by the level-sensitive reset of OR1.
+     - osc bench, runs_late_bias; startup and startup_slow rows.
