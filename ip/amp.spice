@@ -17,15 +17,6 @@ xmg y dc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 ad=0.174 as=0.174 pd=1.78 ps=
 xpc dc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches pa
 xmd dd vp y vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches ma
 xmj snk vp dd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches mk
-
-* wire load estimate
-cw_x x vss 1f
-cw_db db vss 1f
-cw_y y vss 1f
-cw_dd dd vss 1f
-cw_da da vss 1f
-cw_dc dc vss 1f
-cw_dm dm vss 1f
 .ends amp_sinh
 
 * bias diodes
@@ -37,9 +28,4 @@ xpib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 xgo vdd vss in1 vref io go_out go_out amp_sinh
 xga vdd vss in1 vref ia outp outn amp_sinh
 xgb vdd vss vref in1 ib outp outn amp_sinh
-
-* wire load estimate
-cw_io io vss 2f
-cw_ia ia vss 2f
-cw_ib ib vss 2f
 .ends amp

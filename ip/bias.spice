@@ -112,11 +112,4 @@ xpsu vdd su vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 xnsu ibias su vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pull-down, l 4 keeps its off leakage out of the reference
 xnsp pc su vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pull-down on the cascode gate
 xnsr su ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; release once ng conducts
-
-* wire load estimate
-cw_pc pc vss 2f
-cw_ng ng vss 2f
-cw_nc nc vss 1f
-cw_vref vref vss 2f
-cw_su su vss 1f
 .ends bias

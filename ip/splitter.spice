@@ -65,16 +65,4 @@ xkj ib in2 dk vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 
 * loop compensation: lowers the crossover below the follower poles at -8 nA
 xcc in2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-
-* wire load estimate
-cw_x x vss 2f
-cw_y y vss 2f
-cw_da da vss 1f
-cw_dc dc vss 1f
-cw_dm dm vss 1f
-cw_sm sm vss 1f
-cw_so so vss 1f
-cw_dd dd vss 1f
-cw_pcs pcs vss 1f
-cw_io io vss 2f
 .ends splitter
