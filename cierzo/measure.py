@@ -114,6 +114,38 @@ def thd_db(edge_times, fundamental, order=5):
     return 20.0 * math.log10(math.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
 
 
+def thd_waveform_db(time, value, frequency, order=5, points_per_cycle=200):
+    """Total harmonic distortion of a sampled waveform, in dB.
+
+    The waveform is resampled evenly, so the simulator's uneven time steps
+    weigh nothing, and fitted by least squares over whole cycles after the
+    first.
+    """
+    if frequency <= 0:
+        raise MeasurementError("the fundamental must be positive")
+    time, value = _checked(time, value)
+    cycle = 1.0 / frequency
+    start = time[0] + cycle
+    whole = math.floor((time[-1] - start) / cycle + 1e-9)
+    if whole < 1:
+        raise MeasurementError("the record holds no whole cycle after the first")
+    inside = (time >= start) & (time <= start + whole * cycle)
+    if np.count_nonzero(inside) < 2 * order + 1:
+        raise MeasurementError("too few points in the whole cycles for the fit")
+    count = whole * points_per_cycle
+    even = start + (np.arange(count) + 0.5) * (whole * cycle / count)
+    sampled = np.interp(even, time, value)
+    phase = 2.0 * math.pi * frequency * even
+    columns = [np.ones_like(phase)]
+    for harmonic in range(1, order + 1):
+        columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)
+    amplitudes = np.hypot(solution[1::2], solution[2::2])
+    if not amplitudes[0] > 1e-9 * np.max(np.abs(sampled)):
+        raise MeasurementError("no fundamental in the record")
+    return 20.0 * math.log10(math.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+
+
 def load_wrdata(path, column=1):
     """Time and one vector from an ngspice wrdata file."""
     try:

@@ -51,6 +51,11 @@ def thd(folder, vdd):
     return {"thd_db": measure.thd_db(edges, CARRIER_HZ)}
 
 
+def thd_core(folder, vdd):
+    time, current = measure.load_wrdata(os.path.join(folder, "ivc_thd.dat"))
+    return {"thd_db": measure.thd_waveform_db(time, current, CARRIER_HZ)}
+
+
 def window(edges, start, count=WINDOW_PERIODS):
     """Length of count periods beginning at the first edge after start."""
     later = edges[edges >= start]
@@ -120,7 +125,7 @@ def noise(folder, vdd):
     return {"window_diff_sigma_na": sigma_na, "window_diff_3sigma_na": 3.0 * sigma_na}
 
 
-BENCHES = {"func": func, "thd": thd, "offset": offset, "startup": startup, "noise": noise}
+BENCHES = {"func": func, "thd": thd, "thd_core": thd_core, "offset": offset, "startup": startup, "noise": noise}
 
 
 def main(argv=None):

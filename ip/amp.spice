@@ -1,22 +1,22 @@
 .subckt amp vdd vss vref in1 go_out io ia ib outp outn
 
-.subckt amp_sinh vdd vss vp vn pbias src snk
+.subckt amp_sinh vdd vss vp vn pbias cas src snk
 
 * follower a: ma carries the bias, mb the vn branch
-xma da vp x vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; w/l 2, ic 0.004 at 8 nA, gm/id 25
-xmf x da vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; w/l 0.1, ic 0.09 at 9 nA, gate area damps the follower loop
+xma da vp x vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; w/l 1, ic 0.009 at 8 nA, 4 um2 of gate on the input
+xmf x da vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=3 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; w/l 0.2, ic 0.05 at 9 nA, small gate keeps the follower loop fast
 xpa da pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias source, unit of the diode
-xmb db vn x vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches ma
-xmk dm vn db vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt cascode on its own gate, holds db near da against dibl
-xpm dm dm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror up to 8 nA, l 4 for output resistance
-xpo src dm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches pm
+xmb db vn x vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches ma
+xmk dm cas db vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt cascode gated from vref, off the inputs; w/l 16 keeps md 3 ut into saturation at 8 nA
+xpm dm dm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ic 0.06 at 8 nA, small gate keeps the mirror pole fast
+xpo src dm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches pm
 
 * follower b: mc carries the bias, md the vp branch
-xmc dc vn y vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches ma
-xmg y dc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; matches mf
+xmc dc vn y vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches ma
+xmg y dc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=3 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; matches mf
 xpc dc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches pa
-xmd dd vp y vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches ma
-xmj snk vp dd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches mk
+xmd dd vp y vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches ma
+xmj snk cas dd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches mk
 
 * wire load estimate
 cw_x x vss 1f
@@ -34,9 +34,9 @@ xpia ia ia vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 xpib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 15 pA to 1 nA
 
 * go closes on in1 in the core; ga and gb share its inputs, gb swapped
-xgo vdd vss in1 vref io go_out go_out amp_sinh
-xga vdd vss in1 vref ia outp outn amp_sinh
-xgb vdd vss vref in1 ib outp outn amp_sinh
+xgo vdd vss in1 vref io vref go_out go_out amp_sinh
+xga vdd vss in1 vref ia vref outp outn amp_sinh
+xgb vdd vss vref in1 ib vref outp outn amp_sinh
 
 * wire load estimate
 cw_io io vss 2f

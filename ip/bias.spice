@@ -106,12 +106,12 @@ xnrt vref vref vs vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 xnrb vs vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot in triode, vs about 2 ut
 
 * start-up
-* The supply ramp couples su high. su pulls both the mirror gate and the cascode gate down, because
-* with pc at vdd the cascodes block every branch and the loop through ng has a zero-current state.
-xpsu vdd su vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gate capacitor to vdd, about 130 fF
-xnsu ibias su vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pull-down, l 4 keeps its off leakage out of the reference
-xnsp pc su vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pull-down on the cascode gate
-xnsr su ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; release once ng conducts
+* With pc at vdd the cascodes block every branch and the loop through ng rests at zero current,
+* while the reference sink holds ibias low. xpst then lifts su, and xnsp pulls pc down until ng
+* conducts and xnsr, stronger than xpst, takes su back near vss.
+xpst su ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 0.8 nA once running, strong while ibias is low
+xnsr su ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; release, sinks several times xpst at the running ng
+xnsp pc su vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pull-down on the cascode gate, l 4 for low off leakage
 
 * wire load estimate
 cw_pc pc vss 2f

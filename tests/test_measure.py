@@ -93,3 +93,62 @@ def test_missing_file_fails():
 def test_garbled_file_fails():
     with pytest.raises(measure.MeasurementError):
         measure.load_wrdata(f"{CASES}/garbled_wrdata.dat")
+
+
+def carrier(third=0.0, duration=3e-3, step=1e-6):
+    time = np.arange(0.0, duration, step)
+    phase = 2 * math.pi * 1e3 * time
+    value = 20e-9 + 4.5e-9 * (np.sin(phase) + third * np.sin(3 * phase + 0.4))
+    return time, value
+
+
+def test_pure_sine_is_clean():
+    assert measure.thd_waveform_db(*carrier(), 1e3) < -60
+
+
+def test_third_harmonic_of_three_percent():
+    assert measure.thd_waveform_db(*carrier(third=0.03), 1e3) == pytest.approx(-30.5, abs=0.2)
+
+
+def test_doubled_harmonic_is_caught():
+    single = measure.thd_waveform_db(*carrier(third=0.03), 1e3)
+    double = measure.thd_waveform_db(*carrier(third=0.06), 1e3)
+    assert double - single == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_uneven_steps_weigh_nothing():
+    time, value = carrier(third=0.03)
+    dense = (time > 1.2e-3) & (time < 1.3e-3)
+    kept = dense | (np.arange(time.size) % 20 == 0)
+    uneven = measure.thd_waveform_db(time[kept], value[kept], 1e3)
+    assert uneven == pytest.approx(-30.5, abs=0.2)
+
+
+def test_short_waveform_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.thd_waveform_db(*carrier(duration=1.5e-3), 1e3)
+
+
+def test_flat_waveform_fails():
+    time = np.arange(0.0, 3e-3, 1e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.thd_waveform_db(time, np.full_like(time, 20e-9), 1e3)
+
+
+@pytest.mark.parametrize(
+    "time, value",
+    [
+        ([], []),
+        ([0, 1e-3, 2e-3, 3e-3], [0, float("nan"), 1, 0]),
+        ([0, 2e-3, 1e-3, 3e-3], [0, 1, 0, 1]),
+        ([0, 1e-3, 2e-3, 3e-3], [0, 1, 0]),
+    ],
+)
+def test_garbled_waveform_has_no_thd(time, value):
+    with pytest.raises(measure.MeasurementError):
+        measure.thd_waveform_db(time, value, 1e3)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.load_wrdata(tmp_path / "ivc_thd.dat")

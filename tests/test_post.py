@@ -138,3 +138,16 @@ def test_garbled_spectrum_fails(tmp_path):
     (tmp_path / "i_osc_noise.dat").write_text("frequency onoise\n1 nan\n")
     with pytest.raises(measure.MeasurementError):
         post.noise(str(tmp_path), VDD)
+
+
+def test_core_thd_from_the_vc_current(tmp_path):
+    time = np.arange(0.0, 3.02e-3, 2e-6)
+    phase = 2 * np.pi * 1e3 * time
+    current = 0.75e-9 * (np.sin(phase) + 0.03 * np.sin(3 * phase))
+    np.savetxt(tmp_path / "ivc_thd.dat", np.column_stack([time, current]))
+    assert post.thd_core(str(tmp_path), VDD)["thd_db"] == pytest.approx(-30.5, abs=0.2)
+
+
+def test_core_thd_without_a_record_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        post.thd_core(str(tmp_path), VDD)
