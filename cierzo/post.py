@@ -85,6 +85,11 @@ def thd(folder, vdd):
     return {"thd_db": measure.thd_db(edges, CARRIER_HZ)}
 
 
+def thd_core(folder, vdd):
+    time, current = measure.load_wrdata(os.path.join(folder, "ivc_thd.dat"))
+    return {"thd_db": measure.thd_waveform_db(time, current, CARRIER_HZ)}
+
+
 def window(edges, start, count=WINDOW_PERIODS):
     """Length of count periods beginning at the first edge after start."""
     later = edges[edges >= start]
@@ -171,6 +176,7 @@ def noise(folder, vdd):
 BENCHES = {
     "func": func,
     "thd": thd,
+    "thd_core": thd_core,
     "offset": offset,
     "startup": startup,
     "startup_slow": startup_slow,
