@@ -1,4 +1,4 @@
-trim dac static transfer, carry steps, compliance and supply current
+trim dac static transfer, carry steps, compliance, supply current and settling
 
 * the default gmin of 1e-12 S across every junction adds 0.4 pA per drain, more than the
 * leakage measured here and enough to bend the steps, so it is lowered
@@ -16,13 +16,13 @@ xref_cascode iref ref_gate ref_foot vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 
 voutp outp 0 {vdd-0.4}
 voutn outn 0 0.35
 
-* trim pins
-vt5 t5 0 dc 0
-vt4 t4 0 dc 0
-vt3 t3 0 dc 0
-vt2 t2 0 dc 0
-vt1 t1 0 dc 0
-vt0 t0 0 dc 0
+* trim pins, 1 ns edges through 1 k
+vt5 t5 0 dc 0 pulse(0 0 2u 1n 1n 1 2)
+vt4 t4 0 dc 0 pulse(0 0 2u 1n 1n 1 2)
+vt3 t3 0 dc 0 pulse(0 0 2u 1n 1n 1 2)
+vt2 t2 0 dc 0 pulse(0 0 2u 1n 1n 1 2)
+vt1 t1 0 dc 0 pulse(0 0 2u 1n 1n 1 2)
+vt0 t0 0 dc 0 pulse(0 0 2u 1n 1n 1 2)
 rt5 t5 trim5 1k
 rt4 t4 trim4 1k
 rt3 t3 trim3 1k
@@ -34,6 +34,12 @@ xdut vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 outp outn trim_dac
 
 * wire load estimate
 cw_iref iref 0 10f
+cw_trim5 trim5 0 2f
+cw_trim4 trim4 0 2f
+cw_trim3 trim3 0 2f
+cw_trim2 trim2 0 2f
+cw_trim1 trim1 0 2f
+cw_trim0 trim0 0 2f
 
 .control
 set noaskquit
@@ -99,11 +105,12 @@ echo "lsb_neg_na = $&lsb_n"
 
 let full_p = level[31]
 let full_n = level[63]
-echo "full_pos_na = $&full_p"
-echo "full_neg_na = $&full_n"
+echo "full_scale_pos_na = $&full_p"
+echo "full_scale_neg_na = $&full_n"
 
-* dnl and inl of each side against its own fitted step and line
-let dnl = 0
+* dnl of each side against its own fitted step, and of the mean step across zero
+let cross = (level[1] - level[33]) / 2
+let dnl = abs(cross / lsb - 1)
 let inl = 0
 let magnitude = 0
 while magnitude < 32
@@ -117,7 +124,7 @@ while magnitude < 32
   end
   let magnitude = magnitude + 1
 end
-echo "dnl_lsb = $&dnl"
+echo "worst_dnl_lsb = $&dnl"
 echo "inl_lsb = $&inl"
 
 let sign_ok = 0
@@ -126,22 +133,19 @@ if (level[1] > 0) & (level[1] > level[0]) & (level[33] < 0) & (level[33] < level
 end
 echo "sign_ok = $&sign_ok"
 
-* carry_step_na is the worst error, against the fitted step, of the 15 to 16 step of either
-* sign and of the mean step across zero from -1 to +1
-let carry_p = level[16] - level[15]
-let carry_n = level[47] - level[48]
-let cross = (level[1] - level[33]) / 2
+* carry_step_na is the 15 to 16 step's error against the fitted step, signed, on
+* the side where it is larger
+let carry_p = level[16] - level[15] - lsb_p
+let carry_n = level[47] - level[48] - lsb_n
+let carry = carry_p
+if abs(carry_n) > abs(carry_p)
+  let carry = carry_n
+end
 echo "carry_step_pos_na = $&carry_p"
 echo "carry_step_neg_na = $&carry_n"
-echo "cross_step_na = $&cross"
-let carry_err = max(abs(carry_p - lsb_p), max(abs(carry_n - lsb_n), abs(cross - lsb)))
-echo "carry_step_na = $&carry_err"
+echo "carry_step_na = $&carry"
 
-let zero_p = level[0]
-let zero_n = level[32]
-let zero = max(abs(zero_p), abs(zero_n))
-echo "zero_pos_na = $&zero_p"
-echo "zero_neg_na = $&zero_n"
+let zero = max(abs(level[0]), abs(level[32]))
 echo "zero_na = $&zero"
 
 * full scale at both ends of the steer cascodes' range
@@ -188,7 +192,63 @@ save i(vdd)
 tran 0.1u 20u
 meas tran vdd_current_a avg i(vdd) from=5u to=20u
 let current = -vdd_current_a * 1e9
-echo "current_na = $&current"
+echo "supply_na = $&current"
+destroy all
+
+* Settling: each transient starts from the operating point of its first code, steps
+* the pins at 2 us and reads the output 10 us later against the static level. The
+* steps are the sign change at the major carry both ways, and 0 to +16 both ways.
+let step_from = vector(4)
+let step_to = vector(4)
+let step_from[0] = 15
+let step_to[0] = 48
+let step_from[1] = 48
+let step_to[1] = 15
+let step_from[2] = 0
+let step_to[2] = 16
+let step_from[3] = 16
+let step_to[3] = 0
+let settle = 0
+let step = 0
+while step < 4
+  let first = step_from[step]
+  let last = step_to[step]
+  let from_level = (first - 2 * floor(first / 2)) * vsup[0]
+  let to_level = (last - 2 * floor(last / 2)) * vsup[0]
+  alter @vt0[pulse] = [ $&from_level $&to_level 2u 1n 1n 1 2 ]
+  alter vt0 dc = $&from_level
+  let from_level = (floor(first / 2) - 2 * floor(first / 4)) * vsup[0]
+  let to_level = (floor(last / 2) - 2 * floor(last / 4)) * vsup[0]
+  alter @vt1[pulse] = [ $&from_level $&to_level 2u 1n 1n 1 2 ]
+  alter vt1 dc = $&from_level
+  let from_level = (floor(first / 4) - 2 * floor(first / 8)) * vsup[0]
+  let to_level = (floor(last / 4) - 2 * floor(last / 8)) * vsup[0]
+  alter @vt2[pulse] = [ $&from_level $&to_level 2u 1n 1n 1 2 ]
+  alter vt2 dc = $&from_level
+  let from_level = (floor(first / 8) - 2 * floor(first / 16)) * vsup[0]
+  let to_level = (floor(last / 8) - 2 * floor(last / 16)) * vsup[0]
+  alter @vt3[pulse] = [ $&from_level $&to_level 2u 1n 1n 1 2 ]
+  alter vt3 dc = $&from_level
+  let from_level = (floor(first / 16) - 2 * floor(first / 32)) * vsup[0]
+  let to_level = (floor(last / 16) - 2 * floor(last / 32)) * vsup[0]
+  alter @vt4[pulse] = [ $&from_level $&to_level 2u 1n 1n 1 2 ]
+  alter vt4 dc = $&from_level
+  let from_level = (floor(first / 32) - 2 * floor(first / 64)) * vsup[0]
+  let to_level = (floor(last / 32) - 2 * floor(last / 64)) * vsup[0]
+  alter @vt5[pulse] = [ $&from_level $&to_level 2u 1n 1n 1 2 ]
+  alter vt5 dc = $&from_level
+  save i(voutp) i(voutn)
+  tran 0.1u 12u
+  meas tran out_p find i(voutp) at=12u
+  meas tran out_n find i(voutn) at=12u
+  let residual = abs((out_p + out_n) * 1e9 - level[last])
+  echo "settle_na_$&step = $&residual"
+  let settle = max(settle, residual)
+  destroy all
+  let step = step + 1
+end
+echo "settle_10us_na = $&settle"
+
 let op_failures = failures[0]
 echo "op_failures = $&op_failures"
 .endc
