@@ -13,9 +13,9 @@ xnf gp iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=14 mult=14 ad=0.29 as=0.29
 xpd gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=17 mult=17 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 1.15 units each, l 8 and up keeps the pmos 1/l ratio over corners
 
 * cascode gate biases, 0.12 and 0.2 nA
-xpb vcn gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 2.5 pmos units, 0.12 na
+xpb vcn gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 2.5 pmos units, 0.12 na
 xnb vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 na per square, unit drains about 0.2 v above vss
-xnc vcp iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about four nmos units
+xnc vcp iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about four nmos units
 xpc vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 na per square, unit drains about 0.2 v below vdd
 
 * trim complements
