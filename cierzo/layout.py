@@ -8,6 +8,7 @@ to a metal 2 track of its net, so no two wires cross on one layer.
 import dataclasses
 import math
 import os
+import random
 import re
 import sys
 
@@ -27,6 +28,8 @@ STUB = 0.26          # metal 1 riser, wide enough to enclose via 1
 STUB_PITCH = 0.40
 TRACK = 0.26         # metal 2 track
 TRACK_PITCH = 1.00
+WEIGHT = 10          # span weight of a net that reaches no source
+TRACK_GAP = 1.20     # span ends of two nets on one track, metal 2 pads included
 DEVICE_GAP = 0.40
 RING = 0.34          # guard ring tap width
 RING_CLEAR = 0.45    # diffusion to ring
@@ -116,36 +119,135 @@ def role(device):
     return re.sub(r"\d+$", "", local), path
 
 
-def arrange(devices):
+def clusters(devices):
     """Clusters of equal devices, each in a common-centroid order with a dummy at either end.
 
-    Units of a role are paired, one left and one right of the cluster's centre,
-    taking the roles in turn; an odd unit sits at the centre.
+    A device whose gate is driven from inside its own instance is clustered
+    with that instance only, so followers and mirrors stay next to each other.
+    Units of a role are paired, one left and one right of the cluster's centre.
+    Roles nest outward in netlist order, so the first role listed gets the
+    innermost places and the shortest wiring; odd units sit at the centre.
     """
-    clusters = {}
+    groups = {}
     for device in devices:
-        clusters.setdefault((device.model, device.w, device.l), []).append(device)
-    row = []
-    for members in clusters.values():
+        groups.setdefault((device.model, device.w, device.l, owner(device)), []).append(device)
+    result = []
+    for members in groups.values():
         roles = {}
-        for device in sorted(members, key=role):
+        for device in members:
             roles.setdefault(role(device), []).append(device)
-        left, centre, right = [], [], []
-        queues = [list(units) for units in roles.values()]
-        while any(len(queue) >= 2 for queue in queues):
-            for queue in queues:
-                if len(queue) >= 2:
-                    left.append(queue.pop(0))
-                    right.append(queue.pop(0))
-        centre = [queue.pop() for queue in queues if queue]
-        ordered = left + centre + right[::-1]
+        inner, outer = [], []
+        for units in roles.values():
+            while len(units) >= 2:
+                inner.append(units.pop(0))
+                outer.append(units.pop(0))
+        centre = snake(sorted((units.pop() for units in roles.values() if units), key=role))
+        ordered = inner[::-1] + centre + outer
         if len(ordered) > 1:
             first = ordered[0]
             dummy = dataclasses.replace(first, drain=first.bulk, gate=first.bulk, source=first.bulk)
             ordered = [dataclasses.replace(dummy, name=f"{first.name}_dummy_left")] + ordered + \
                       [dataclasses.replace(dummy, name=f"{first.name}_dummy_right")]
-        row += ordered
-    return row
+        result.append(ordered)
+    return result
+
+
+def owner(device):
+    """The instance whose internal net drives the device's gate, if any."""
+    path = device.name.rpartition("/")[0]
+    return path if path and device.gate.startswith(path + "/") else ""
+
+
+def snake(units):
+    """Single units of equal local name, such as one device of each instance, in runs of
+    alternate direction, which gives every instance the same centroid when each has an
+    even number of such runs."""
+    runs = []
+    for device in units:
+        if runs and role(runs[-1][0])[0] == role(device)[0]:
+            runs[-1].append(device)
+        else:
+            runs.append([device])
+    return [device for index, run in enumerate(runs) for device in (run[::-1] if index % 2 else run)]
+
+
+def arrange(devices):
+    return [device for cluster in clusters(devices) for device in cluster]
+
+
+def footprint(device):
+    return 2 * snap(max(0.29, 0.545 - device.l / 2)) + device.l
+
+
+def rings(sequence):
+    """Runs of clusters of one kind, each run drawn in its own guard ring."""
+    runs = []
+    for cluster in sequence:
+        if runs and runs[-1][0][0].kind == cluster[0].kind:
+            runs[-1].append(cluster)
+        else:
+            runs.append([cluster])
+    return runs
+
+
+def spread(sequence, ports):
+    """Weighted sum of the spans of the internal nets for clusters placed left to right.
+
+    A net that reaches no source is a high-impedance node, whose capacitance
+    sets the loops' inner poles, so its span counts WEIGHT times.
+    """
+    positions = {}
+    sources = set()
+    x = 0.0
+    for run in rings(sequence):
+        x += RING + RING_CLEAR
+        for cluster in run:
+            for device in cluster:
+                centre = x + footprint(device) / 2
+                for net in (device.drain, device.gate, device.source):
+                    low, high = positions.get(net, (centre, centre))
+                    positions[net] = (min(low, centre), max(high, centre))
+                sources.add(device.source)
+                x += footprint(device) + DEVICE_GAP
+        x += RING_CLEAR + RING + 1.0
+    return sum((high - low) * (1 if net in sources else WEIGHT)
+               for net, (low, high) in positions.items() if net not in ports)
+
+
+def improve(sequence, ports):
+    """Moves one cluster at a time while that shortens the nets."""
+    best = spread(sequence, ports)
+    improved = True
+    while improved:
+        improved = False
+        for source in range(len(sequence)):
+            for target in range(len(sequence)):
+                if source == target:
+                    continue
+                candidate = sequence[:source] + sequence[source + 1:]
+                candidate.insert(target, sequence[source])
+                cost = spread(candidate, ports)
+                if cost < best - 1e-6:
+                    sequence, best, improved = candidate, cost, True
+    return best, sequence
+
+
+def place(mos, ports, starts=40):
+    """Clusters of both kinds in one row, ordered so that the internal nets run short.
+
+    The order is improved from the NMOS clusters followed by the PMOS ones and
+    from shuffles of a fixed seed, and the shortest result is kept. Neighbouring
+    clusters of one kind share a guard ring.
+    """
+    sequence = clusters([device for device in mos if device.kind == "n"]) + \
+        clusters([device for device in mos if device.kind == "p"])
+    shuffler = random.Random(1)
+    best = improve(sequence, ports)
+    for _ in range(starts):
+        shuffled = list(sequence)
+        shuffler.shuffle(shuffled)
+        best = min(best, improve(shuffled, ports), key=lambda result: result[0])
+    return rings(best[1])
 
 
 class Drawing:
@@ -269,15 +371,32 @@ class Drawing:
         return island + 0.6
 
     def channel(self, y_base, ports):
-        """Tracks on metal 2 above y_base, one a net, reached by the risers."""
-        nets = sorted({riser[2] for riser in self.risers}, key=lambda net: (net not in ports, net))
-        track_y = {net: y_base + index * TRACK_PITCH for index, net in enumerate(nets)}
+        """Tracks on metal 2 above y_base, reached by the risers.
+
+        Internal nets take the lowest tracks, so their risers stay short, and nets
+        whose spans do not overlap share a track.
+        """
+        spans = {}
+        for riser in self.risers:
+            low, high = spans.get(riser[2], (riser[0], riser[0]))
+            spans[riser[2]] = (min(low, riser[0]), max(high, riser[0]))
+        nets = sorted(spans, key=lambda net: (net in ports, spans[net][1] - spans[net][0], net))
+        track_ends = []
+        track_y = {}
         for net in nets:
-            xs = [riser[0] for riser in self.risers if riser[2] == net]
+            low, high = spans[net]
+            index = next((index for index, end in enumerate(track_ends) if end < low - TRACK_GAP),
+                         len(track_ends))
+            if index == len(track_ends):
+                track_ends.append(high)
+            track_ends[index] = max(track_ends[index], high)
+            track_y[net] = y_base + index * TRACK_PITCH
+        for net in nets:
+            low, high = spans[net]
             y = track_y[net]
-            self.box("met2", min(xs) - 0.16, y, max(xs) + 0.16, y + TRACK)
+            self.box("met2", low - 0.3, y, high + 0.3, y + TRACK)
             if net in ports:
-                self.label(net, min(xs), y + TRACK / 2)
+                self.label(net, low, y + TRACK / 2)
         for riser in self.risers:
             x, y_from, net = riser[:3]
             layer = riser[3] if len(riser) > 3 else "met1"
@@ -289,7 +408,7 @@ class Drawing:
                 self.box("met3", x - 0.3, y_from, x + 0.3, y + TRACK + 0.1)
                 self.box("met2", x - 0.3, y - 0.02, x + 0.3, y + TRACK + 0.02)
                 self.box("via2", x - 0.1, y + 0.03, x + 0.1, y + 0.23)
-        return y_base + len(nets) * TRACK_PITCH
+        return y_base + len(track_ends) * TRACK_PITCH
 
 
 def draw(name, schematic, output):
@@ -298,8 +417,9 @@ def draw(name, schematic, output):
     ports = subckts[name][0]
     drawing = Drawing(name)
     mos = [device for device in devices if isinstance(device, Mos)]
-    x = drawing.group(arrange([device for device in mos if device.kind == "n"]), 0.0, "n") + 1.0
-    x = drawing.group(arrange([device for device in mos if device.kind == "p"]), x, "p") + 1.0
+    x = 0.0
+    for row in place(mos, ports):
+        x = drawing.group([device for cluster in row for device in cluster], x, row[0][0].kind) + 1.0
     top = max((device.w for device in mos), default=0) + PAD_LIFT + CUT + 0.08 + RING_CLEAR + RING
     y_base = top + 0.6
     for capacitor in (device for device in devices if isinstance(device, Mim)):

@@ -64,5 +64,5 @@ xkb dk in2 y vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkj ib in2 dk vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; an eighth of mj, so dk sits at dd
 
 * loop compensation: lowers the crossover below the follower poles at -8 nA
-xcc in2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcc in2 vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 0.65 pF, since 40 fF of wiring on da and x slows the follower poles
 .ends splitter
