@@ -2,10 +2,11 @@ startup: whole circuit after a 10 us supply ramp, calibration logic in reset
 .include $ROOT/bench/whole.spice
 .param ramp_from=0
 
-vsup vdd 0 pwl(0 {vdd*ramp_from} 10u {vdd})
+* the ramp starts at 0.3 V, because at slow_cold ngspice finds no operating point with the supply at 0 V
+vsup vdd 0 pwl(0 {0.3+(vdd-0.3)*ramp_from} 10u {vdd})
 ii1 0 iin1 0
 ii2 0 iin2 0
-vsteer steer_drive 0 pwl(0 {vdd*ramp_from} 10u {vdd})
+vsteer steer_drive 0 pwl(0 {0.3+(vdd-0.3)*ramp_from} 10u {vdd})
 
 .control
 save v(fout)

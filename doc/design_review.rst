@@ -80,12 +80,12 @@ The first whole circuit was read as netlists and run as waveforms at typical: th
    * - RV1
      - Offset bench, typical, seed 1: the operating point has vc at 1.80 V and the comparator tripped, three starved inverting stages of the pulse loop rest at mid-rail, and a 10 aC kick does not free them. 18 of 20 seeds stop.
      - high
-     - A new oscillator on the specification's topology, with the reset on the comparator's level, regeneration below the load so the comparator always releases, and the trip step set by a geometric ratio sized for mismatch. The design was reviewed on concrete cases before it was built (see the oscillator review below).
-     - offset bench, whose 60 runs each start from an operating point and must oscillate; osc bench start cases from the operating point, from a forced trip and with the comparator's bias late (rows osc_runs_from_op, osc_runs_from_trip, osc_runs_late_bias); startup and startup_slow.
+     - A new oscillator on the specification's topology, with the reset on the comparator's level, regeneration below the load so the comparator always releases, and the trip step set by a geometric ratio sized for mismatch. The design was reviewed on concrete cases before it was built (see the oscillator review below). The first candidate passed the osc bench's start cases but rested at mid-rail in the whole circuit (failure note "Redesigned oscillator sticks in the whole circuit"), so it is not taken in, and the finding stays open with the first cut in place.
+     - offset bench, whose 60 runs each start from an operating point and must oscillate (offset_raw, on the pending list); startup and startup_slow.
    * - RV2
      - 6.3 s of CPU and 530 time points per oscillator period at typical, 2.9 s without the trim DAC's 290 devices. CI took 48 minutes on this machine and 118.6 minutes on a fresh one.
      - high
-     - Few switching nodes in the oscillator, the specification's binary-weighted DAC, and transients no longer than their measurements need.
+     - The specification's binary-weighted DAC (63 devices, about 0.3 s per period against 3.4 s), few switching nodes in the oscillator once it is redesigned, and transients no longer than their measurements need.
      - func bench, which prints cpu_per_period_s and points_per_period from ngspice's own statistics; CI wall time in the README.
    * - RV3
      - The core's output into a held vc at 6 nA peak reads -30.2 dB with the 0.5 pF source, -27.4 dB with 0.5 pF more on in1 and -34.7 dB with none. The core itself adds about 0.9 pF on in1.
@@ -105,7 +105,7 @@ The first whole circuit was read as netlists and run as waveforms at typical: th
    * - RV6
      - The function row at slow_cold read 11.6 % against 15 %, mostly from a 7.7 % fixed time.
      - low
-     - The new oscillator's fixed time is held under 3 % at every corner.
+     - The new oscillator's fixed time held under 3 % at every corner. The first candidate reached 9 to 10 %, so the finding stays open.
      - function; osc_fixed_time.
 
 Oscillator review
@@ -126,34 +126,67 @@ The new oscillator was proposed as a ramp capacitor reset to a held floor by a f
      - An edge-triggered reset, rearmed only on release, leaves a DC solution with vc at the top rail, the comparator tripped and the one-shot spent. The loop from vc to the pulse has zero gain there, so a transient started in that state never leaves it.
      - high
      - The switch is on whenever the comparator is tripped. Every DC solution with the comparator tripped then has vc at the floor, which contradicts the trip.
-     - osc bench, runs_from_trip (vc forced to vdd by an initial condition) at every corner.
+     - the candidate's osc bench, runs_from_trip (vc held at vdd through the operating point, then released) at every corner; the whole-circuit operating point is not covered by it (failure note "Redesigned oscillator sticks in the whole circuit").
    * - OR2
      - A pull-down strong enough to regenerate, limited above the load current, never releases: in DC sweeps the first stage stayed tripped down to vc = 0 V at all three corners, so the cell would stop after its first reset.
      - high
      - The regeneration current stays below the load (about half of it, from one mirror), so a release point exists at every corner and seed.
-     - osc bench, floor_margin_v and runs_from_op at every corner and over 20 seeds.
+     - 20-seed DC sweep of the candidate's comparator at three corners: release at least 86 mV above the floor.
    * - OR3
      - The first cell's trip step is set by the difference of two starved currents. Over 20 seeds at tt, 7 never trip and the others give steps of 0.157 to 0.731 V against 0.237 V.
      - high
      - The step is set by a geometric ratio around one current, with devices sized for mismatch.
-     - osc bench with 20 seeds at typical; the offset bench's 60 runs.
+     - the same sweep: step spread 4.8 to 6.3 mV, every seed trips; the offset bench's 60 runs once the cell is in.
    * - OR4
      - Unequal lengths in the input pair make the step move by -14 % and +27 % at ss and ff, so the fast corner keeps little margin inside 8 to 13 us.
      - medium
      - Equal lengths in the pair, and a typical period that places ss and ff symmetrically inside the range.
-     - osc_period row at every corner.
+     - the candidate's step of 0.154, 0.143 and 0.163 V at typical, slow_cold and fast_hot; osc_period row once the cell is in.
    * - OR5
      - The decision node moves first at 2.5 to 5 nA on about 3 fF over half the supply before regeneration can start: 0.6 to 1.1 us, 6 to 11 % of the period.
      - high
      - Regeneration inside the first stage, so the decision is taken within millivolts.
-     - osc_fixed_time row at every corner.
+     - not met by the candidate (9 to 10 %); osc_fixed_time row.
    * - OR6
      - A floor of 0.25 V would take the steer cell's NMOS cascode out of saturation, as DR8 found for a reset to vss.
      - medium
      - The floor stays at least 0.15 V above outn's 0.35 V at every corner.
-     - osc bench, floor_margin_v row.
+     - the candidate's floor margin of 0.084, 0.131 and 0.029 V above outn + 0.15 V at the three corners.
    * - OR7
      - With the comparator's bias late, vc passes the threshold before the comparator can decide, and an edge-triggered reset lands in the OR1 state at either ramp rate.
      - medium
      - Covered by the level-sensitive reset of OR1.
-     - osc bench, runs_late_bias; startup and startup_slow rows.
+     - the candidate's osc bench, runs_late_bias (i_cmp 50 us late) at every corner; startup and startup_slow rows.
+
+Offset budget
+-------------
+
+The offset after calibration must stay within 0.1 nA. The parts below are measured where a bench exists, on the typical corner unless a corner is named. Rounding, quantization and the capacitance difference add linearly, and the random parts add as a root sum of squares at 3 sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Part
+     - nA
+     - Source
+   * - search rounding, half an LSB
+     - 0.025
+     - the trial rule N_trial <= N_ref + N_ref/800
+   * - counter quantization, one count in each of two windows
+     - 0.0125
+     - 20 nA over 3200 counts in a 16-period window at 10 us
+   * - vc capacitance difference between steer states
+     - 0.002
+     - steer bench, 0.084 fF at fast_hot against about 1 pF at vc
+   * - window noise at the last trial's spacing, 3 sigma
+     - 0.063
+     - noise bench, window_diff_last_3sigma_na (0.060 slow_cold, 0.068 fast_hot)
+   * - DAC step at the major carry, 3 sigma over 20 seeds
+     - 0.043
+     - dac bench, dac_carry_step row
+   * - drift of the charging current after the 150 us wait
+     - not measured
+     - the startup bench's window_err_pct gives the frequency error of a window 150 us after the ramp; the drift across the search is not taken yet
+
+The linear parts sum to 0.040 nA and the random parts to 0.076 nA, 0.116 nA before the drift, so the budget does not close. The reference diode of the bias mirror makes about 90 % of the window noise (.noise of the bias block, 100 Hz to 10 kHz, typical: 19.4 pA of 20.3 pA rms), because the 20 nA branch copies the shot noise of the 1 nA diode twentyfold. Only a filter on the charging mirror's gate removes it, so the charging mirror needs its gate filter, with a bypass that releases only once ibias has settled to about 1 mV (failure note "Gate filter on the charging mirror not yet usable"). With that filter the scratch runs of the first bias read 0.021 nA, which brings the random parts to 0.048 nA and the sum to 0.088 nA before the drift. The drawn bias is generated from its netlist, so adding the filter redraws it with no manual layout work. The DAC's carry step is limited by unit area: 0.02 nA at 3 sigma needs about 19 um2 per NMOS unit and 39 um2 per PMOS unit, which the 1 pF limit on the 1 nA gate lines does not allow, so the filter and the drift decide whether the budget can close.

@@ -1,10 +1,12 @@
-Relaxation oscillator
-=====================
+Oscillator redesign
+===================
+
+The oscillator in ip/osc.spice is still the first cut, which has a stable stuck state under mismatch (failure note "Whole circuit stops oscillating with mismatch"). This page holds the redesign: the proposal below, the review of it (design review, oscillator review OR1 to OR7), and the candidate built from both, which is not yet in the design.
+
+Proposal
+--------
 
 The oscillator turns the charging current into a frequency. A cap_mim_m3_1 ramp capacitor at vc is charged by the 20 nA branch of the bias block plus the steered product and trim currents. When vc reaches the comparator's threshold, a fixed-width pulse closes an NMOS switch that returns vc to a held floor, and a toggle changes fout once a period. The cell is redesigned from the first cut, whose starved three-stage pulse loop could rest at mid-rail with the comparator tripped (failure note "Whole circuit stops oscillating with mismatch").
-
-Design
-------
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +31,7 @@ Design
 
 Every gate driven by a slow edge (the decision node, the one-shot's timing node) is starved from i_cmp, so no ordinary gate sees an edge slower than 30 ns. Every node that decides is regenerative.
 
-No stuck state
---------------
+The proposal's argument for no stuck state was the following. The review showed it wrong (OR1, OR2): an edge-triggered reset leaves a state with vc at the rail and the one-shot spent.
 
 Each state of the cell is left by a current that nothing in the cell can stop:
 
@@ -40,3 +41,43 @@ Each state of the cell is left by a current that nothing in the cell can stop:
 - the comparator tripped at the operating point: the pulse and the switch form a loop with the comparator only through the one-shot's timing node, which moves at a fixed current, so no combination of mid-rail levels is an equilibrium.
 
 The osc bench starts from an operating point and from a supply ramp, and prints the period, the fixed time, the ramp's bottom and top, the reset width, the slowest edge on an ordinary gate and the margin VL − floor at every corner.
+
+Candidate
+---------
+
+The candidate follows the review. The switch is closed whenever the comparator is tripped. The comparator is an NMOS pair on a 30 nA tail with a 10 nA load, its input four units in series at vc and its reference twenty units in parallel at the floor, all at l = 2, so the trip step is n·UT·ln(40), about 0.15 V, set by unit counts. A 5 nA regeneration unit, half the load, is gated by the trip, and a 90 nA release assist lifts the sense node while the switch is closed. The floor is an l = 16 NMOS diode on a 41 x 41 um MIM hold capacitor with a start-up follower, the ramp capacitor is 27 x 27 um, and a sky130_fd_sc_hd__dfxbp_1 toggles fout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - osc bench, schematic
+     - typical
+     - slow_cold
+     - fast_hot
+   * - period (us)
+     - 10.06
+     - 10.53
+     - 9.85
+   * - fixed time (%)
+     - 10.0
+     - 10.0
+     - 9.1
+   * - ramp bottom / top (V)
+     - 0.639 / 0.767
+     - 0.682 / 0.802
+     - 0.589 / 0.731
+   * - floor margin (V)
+     - 0.084
+     - 0.131
+     - 0.029
+   * - current (nA)
+     - 81.5
+     - 76.9
+     - 93.1
+   * - runs from op / forced trip / late bias
+     - 1 / 1 / 1
+     - 1 / 1 / 1
+     - 1 / 1 / 1
+
+A 20-seed DC sweep of the comparator alone gave a step spread of 4.8 mV (typical and slow_cold) and 6.3 mV (fast_hot), with every seed tripping and releasing at least 86 mV above the floor, which meets OR2, OR3 and OR4. The fixed time misses OR5, and in the whole circuit (func bench, typical) the candidate rested at mid-rail from its operating point in four of five points (failure note "Redesigned oscillator sticks in the whole circuit"). It was therefore not taken into ip/osc.spice.
