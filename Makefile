@@ -16,7 +16,7 @@ layout: setup
 layout-png: layout
 	for cell in $(DRAWN); do $$PYTHON_EXE cierzo/layout_png.py build/gds/$$cell.gds doc/layout_$$cell.png; done
 
-demo: setup
+demo: setup layout
 	signoff sim signoff/cierzo.toml func --corner typical
 
 crossings: setup

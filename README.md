@@ -24,66 +24,44 @@ The multiplier is class AB throughout. Three identical sinh transconductors in w
 
 | Block | File | Function |
 |---|---|---|
-| bias | ip/bias.spice | cascode PMOS mirror from the 1 nA input, with start-up; 1 nA copies, the 20 nA charging current, the DAC reference, the comparator's starving current and vref |
-| amp | ip/amp.spice | Go, GA and GB, three instances of one flipped-follower sinh cell; outp carries the sourced and outn the sunk part of the product |
+| bias | ip/bias.spice | cascode PMOS mirror from the 1 nA input, with a DC start-up that injects current while the mirror carries none; 1 nA copies, the 20 nA charging current, the DAC reference, the comparator's starving current and vref |
+| amp | ip/amp.spice | Go, GA and GB, three instances of one flipped-follower sinh cell with small inputs and cascodes gated from vref, so in1 stays light; outp carries the sourced and outn the sunk part of the product |
 | splitter | ip/splitter.spice | the sinh cell in feedback with a unity cascode mirror and k = 0.125 mirrors of eight unit devices, giving IA and IB |
-| trim_dac | ip/trim_dac.spice | sign and magnitude, 31 unit cells of 0.05 nA each decoded on their own, steered and never switched off |
+| trim_dac | ip/trim_dac.spice | sign and magnitude, binary-weighted groups of 1, 2, 4, 8 and 16 units of 0.05 nA in a sinking and a sourcing array, cascoded, steered and never switched off |
 | steer | ip/steer.spice | PMOS and NMOS cascode switch pairs that send outp and outn to vc or to a dump node held near the ramp's mean |
-| osc | ip/osc.spice | MIM ramp capacitor, starved comparator with a regenerative stage, fixed-width reset to a held floor, toggle output |
+| osc | ip/osc.spice | MIM ramp capacitor, starved comparator with a regenerative stage, fixed-width reset to a held floor, toggle output (first cut; its redesign is in doc/oscillator.rst) |
 | core | ip/core.spice | bias, amp and splitter; the input loop (Go onto in1) and the splitter loop close here |
 | cierzo | ip/cierzo.spice | the whole analog IP |
 
-## Results
+## Layout
 
-Every figure below comes from one run of .ci/run (`make test`, whose `signoff run signoff/cierzo.toml` took 48 minutes on 8 cores) in a clean clone of commit 47916b3, on 2026-12-23. All are from the schematic, with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification judges on the extracted core (gain, THD, phase margin) are met here on the schematic only. The verdict of that run is SIGNOFF OPEN: every failed row is on signoff/pending.
+The multiplier core (bias, amp and splitter) is drawn by cierzo/layout.py, which reads each cell's netlist and writes build/gds/{cell}.gds (`make layout`). Every cell is one row of devices in guard rings under a routing channel. Equal devices form clusters in a common-centroid order with a shorted dummy at each end, the translinear devices of Go, GA and GB are interleaved across the three instances, and each sinh cell keeps its follower and mirror devices in clusters of its own so that the high-impedance follower nodes stay short. Every source, drain and gate rises on metal 1 at its own x to a metal 2 track of its net, so no two wires cross on one layer, and the placement is chosen by a local search with a fixed seed that shortens the internal nets. signoff/core.toml checks DRC in Magic and KLayout, LVS in netgen and capacitance extraction, and holds the core's own gain on the extracted cells alone. signoff/cierzo.toml simulates the three drawn cells from their extraction in every bench. The pictures doc/layout_bias.png, doc/layout_amp.png and doc/layout_splitter.png are made by `make layout-png`.
 
-| Row | Limit | Typical | Worst over corners | Met |
-|---|---|---|---|---|
-| function_tt: shift error at (±6 nA)·(±6 nA) | ≤ 15 % at typical | 8.2 % | | yes |
-| function | ≤ 15 % every corner | 8.2 % | 11.6 % (slow_cold) | yes |
-| gain | 0.1125 to 0.1375 per nA | 0.1250 | 0.1232 (fast_hot) | yes, schematic |
-| thd_tt | ≤ -30 dB at typical | -29.5 dB | | no |
-| thd | ≤ -26 dB every corner | -29.5 dB | -28.8 dB (fast_hot) | yes, schematic |
-| thd_8na (stretch) | ≤ -30 dB | -29.1 dB | not measured at slow_cold | no |
-| offset_raw | ≤ 1.55 nA, 20 seeds | 0.058 and 0.28 nA in the 2 seeds that ran | 54 of 60 seeds stop oscillating | no |
-| offset_cal, cal_time, model_gain, jitter | | the model is not built | | no |
-| pm_splitter | ≥ 45° | 68.6° | 67.8° (slow_cold, -8 nA) | yes, schematic |
-| pm_input | ≥ 45° | 68.6° | 66.9° (slow_cold, -8 nA) | yes, schematic |
-| startup | ≤ 100 us | 69.3 us | not measured at slow_cold | no |
-| power | ≤ 360 nW at typical | 211 nW | | yes |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | the calibration logic is not built | | no |
+| Cell | Devices | Area (um2) |
+|---|---|---|
+| bias | 86 | 6659 |
+| amp | 39 | 5951 |
+| splitter | 50 | 14472 |
 
-The project's own rows, which hold the plan's rules for single blocks:
-
-| Row | Limit | Typical | Worst over corners | Met |
-|---|---|---|---|---|
-| window_noise: two 16-period windows, 3 sigma | ≤ 0.028 nA | 0.054 nA | 0.061 nA (fast_hot) | no |
-| osc_period | 8 to 13 us | 10.07 us | 10.13 us (slow_cold) | yes |
-| osc_fixed_time | ≤ 3 % | 5.9 % | 7.7 % (slow_cold) | no |
-| osc_slow_edges | ≤ 30 ns | 9.0 ns | 20.9 ns (fast_hot) | yes |
-| osc_ramp_bottom | ≥ 0.25 V | 0.58 V | 0.53 V (fast_hot) | yes |
-| steer_cap | ≤ 0.1 fF | 0.060 fF | 0.084 fF (fast_hot) | yes |
-| dac_sign | 1 | 1 | 1 | yes |
-
-At typical the four shifts read +20.7 %, -21.3 %, -20.8 % and +21.2 % for ±22.5 %; the oscillator's fixed time compresses them. The planted fault (tests/faults/k_mirror_two_units.patch) fails function_tt, as it must.
+RESULTS_PLACEHOLDER
 
 ## Use
 
-`make demo` installs the Python packages and runs the whole circuit at the typical corner, printing the four frequency shifts. `make test` runs the pytest suite, then `signoff run` on each configuration in signoff/, then prints signoff/pending, as CI does (.ci/run). `make gmid` writes the gm/ID tables for nfet_01v8, nfet_01v8_lvt and pfet_01v8 at tt, ss and ff under build/gmid/, from which the devices were sized.
+`make demo` installs the Python packages, draws the core and runs the whole circuit at the typical corner, printing the four frequency shifts. `make test` runs the pytest suite, draws the core, then runs `signoff run` on each configuration in signoff/ and prints signoff/pending, as CI does (.ci/run). `make gmid` writes the gm/ID tables for nfet_01v8, nfet_01v8_lvt and pfet_01v8 at tt, ss and ff under build/gmid/, from which the devices were sized. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the three corners do not reach (signoff/crossings/crossings.toml) and writes doc/crossings.rst; it is not part of CI.
 
 The project needs `signoff`, the sign-off command installed on this machine, along with ngspice and the SKY130 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row not yet met and every part of the specification not yet built.
 
 | Folder | Contents |
 |---|---|
 | ip/ | one subcircuit a file, plus core.spice and cierzo.spice |
-| bench/ | ngspice decks, one for each row, and block benches (osc, steer, dac, noise) |
-| cierzo/ | gm/ID sweeps, period and THD measurement, the benches' post scripts, window noise |
-| signoff/ | cierzo.toml, the locked limits copy, pending |
+| bench/ | ngspice decks, one for each row, and block benches (osc, steer, dac, noise, thd_core, bias_startup, core_gain) |
+| cierzo/ | gm/ID sweeps, period and THD measurement, the benches' post scripts, window noise, the layout script, crossings |
+| signoff/ | cierzo.toml (kind models, every locked row), core.toml (kind analog, the drawn core), the locked limits copy, pending, crossings/ |
 | tests/ | pytest; tests/cases/ own inputs, tests/faults/ planted faults |
-| doc/ | design review table, design failure notes |
+| doc/ | design review table and offset budget, the oscillator redesign, design failure notes, layout pictures |
 
 ## Benches
 
-Every bench feeds the signal inputs as current sources with 100 G in parallel with 0.5 pF, ibias as a 1 nA source under an NMOS cascode, and logic inputs through 1 k with 1 ns edges. The whole-circuit benches (func, thd, offset, startup, power) share bench/whole.spice, which loads fout with a sky130_fd_sc_hd__dfxtp_1 and holds steer at vc and trim at 0, the calibration logic's reset state. Each function point is its own transient from its own operating point, and its shift is taken over the last 8 periods. THD is fitted by least squares to 1/T of each period placed at its midpoint (cierzo/measure.py). The startup bench counts from the end of a 10 us supply ramp to the end of the third of three consecutive full periods, each within a factor of 1.5 of a settled run's period; shorter cycles are printed as short_cycles. The noise bench takes the charging current's spectrum from .noise, because ngspice devices are silent in transient, and integrates it over the difference of two 16-period windows 17 periods apart.
+Every bench feeds the signal inputs as current sources with 100 G in parallel with 0.5 pF, ibias as a 1 nA source under an NMOS cascode, and logic inputs through 1 k with 1 ns edges. The whole-circuit benches (func, thd, offset, startup, startup_slow, power) share bench/whole.spice, which loads fout with a sky130_fd_sc_hd__dfxtp_1, holds steer at vc and trim at 0 (the calibration logic's reset state), and brings the 1 nA reference up with the supply. Each function point is its own transient from its own operating point, and its shift is taken over the last 8 periods. The func bench also prints the CPU time and accepted time points per oscillator period from ngspice's own statistics. THD is fitted by least squares to 1/T of each period placed at its midpoint (cierzo/measure.py), and thd_core fits the core's output current into a held vc the same way. The startup bench counts from the end of a 10 us supply ramp to the end of the third of three consecutive full periods, each within a factor of 1.5 of a settled run's period, and startup_slow does the same after a 1 ms ramp. Both ramps start at 0.3 V, because at slow_cold ngspice finds no operating point with the supply at 0 V. The noise bench takes the charging current's spectrum from .noise, because ngspice devices are silent in transient, and integrates it over the difference of two 16-period windows, 17 periods apart and at the last trial's spacing of 102 periods.
 
-Every simulation runs with chgtol = 1e-17 C and abstol = 1e-15 A, because the default charge tolerance exceeds the charge on the oscillator's small nodes, and with gear integration, because trapezoidal integration stopped the slow_cold transients (doc/failures/).
+Every simulation runs with chgtol = 1e-17 C and abstol = 1e-15 A, because the default charge tolerance exceeds the charge on the oscillator's small nodes, and with gear integration, because trapezoidal integration stopped the slow_cold transients (failure notes "Oscillator output wrong under the simulator's default step control" and "Whole-circuit transients stopping at slow_cold").
