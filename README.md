@@ -29,7 +29,7 @@ The multiplier is class AB throughout. Three identical sinh transconductors in w
 | splitter | ip/splitter.spice | the sinh cell in feedback with a unity cascode mirror and k = 0.125 mirrors of eight unit devices, giving IA and IB |
 | trim_dac | ip/trim_dac.spice | sign and magnitude, binary-weighted groups of 1, 2, 4, 8 and 16 units of 0.05 nA in a sinking and a sourcing array, cascoded, steered and never switched off |
 | steer | ip/steer.spice | PMOS and NMOS cascode switch pairs that send outp and outn to vc or to a dump node held near the ramp's mean |
-| osc | ip/osc.spice | MIM ramp capacitor, starved comparator with a regenerative stage, fixed-width reset to a held floor, toggle output (first cut; its redesign is in doc/oscillator.rst) |
+| osc | ip/osc.spice | MIM ramp capacitor, starved comparator with a regenerative stage, fixed-width reset to a held floor, toggle output (first cut; its redesign is recorded in the "Oscillator redesign" document) |
 | core | ip/core.spice | bias, amp and splitter; the input loop (Go onto in1) and the splitter loop close here |
 | cierzo | ip/cierzo.spice | the whole analog IP |
 
@@ -43,7 +43,48 @@ The multiplier core (bias, amp and splitter) is drawn by cierzo/layout.py, which
 | amp | 39 | 5951 |
 | splitter | 50 | 14472 |
 
-RESULTS_PLACEHOLDER
+## Results
+
+The figures below come from one `signoff run signoff/cierzo.toml` and one `signoff run signoff/core.toml` in the working tree of commit 8391682 on 2026-12-23, on 8 cores; the same commit's .ci/run in a clean clone is given under Simulation cost. The core (bias, amp, splitter) is drawn and every bench simulates its extraction (capacitance only); the trim DAC, steer cell and oscillator are schematics with junction areas and estimated wire loads. The verdict is SIGNOFF OPEN for cierzo.toml, with every failed row on signoff/pending, and SIGNOFF PASS for core.toml.
+
+| Row | Limit | Typical | slow_cold | fast_hot | Source | Met |
+|---|---|---|---|---|---|---|
+| function_tt, function: worst shift error at (±6 nA)·(±6 nA) | ≤ 15 % | 9.0 % | 13.5 % | 1.9 % | whole circuit, extracted core | yes |
+| gain | 0.1125 to 0.1375 per nA | 0.1249 | 0.1253 | 0.1241 | extracted core | yes |
+| thd_tt, thd: Iin1 6 nA, Iin2 +6 nA | ≤ -30 dB typical, ≤ -26 dB | -32.3 dB | not measured (the transient stops at 5.8 us) | -32.5 dB | whole circuit, extracted core | typical and fast_hot only |
+| thd_8na (stretch) | ≤ -30 dB | -33.0 dB | not measured | -33.1 dB | whole circuit, extracted core | typical and fast_hot |
+| offset_raw, 20 seeds a corner | ≤ 1.55 nA | 3 of 20 seeds run (0.19 to 8.8 nA) | 1 of 20 run | 5 of 20 run (0.07 to 0.40 nA) | whole circuit | no, the oscillator stops |
+| pm_splitter, worst of -8, 0, +8 nA | ≥ 45° | 58.0° | 54.7° | 57.4° | extracted core | yes |
+| pm_input, worst of -8, 0, +8 nA | ≥ 45° | 53.0° | 50.3° | 55.9° | extracted core | yes |
+| startup, 10 us ramp | ≤ 100 us | 71.7 us | 72.5 us | 78.6 us | whole circuit | yes |
+| power | ≤ 360 nW | 210.5 nW | | | whole circuit | yes |
+| offset_cal, cal_time, model_gain, jitter | | | | | model not built | no |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | logic not built | no |
+
+The project's own rows:
+
+| Row | Limit | Typical | slow_cold | fast_hot | Met |
+|---|---|---|---|---|---|
+| thd_core: core output into a held vc | ≤ -30 dB | -33.8 dB | -34.0 dB | -33.1 dB | yes |
+| core_gain: drawn core alone (core.toml) | 0.1125 to 0.1375 per nA | 0.1252 | 0.1254 | 0.1251 | yes |
+| startup_slow: 1 ms ramp | ≤ 100 us | | not measured (the transient stops at 617 us) | not finished in that run | no |
+| bias_startup_10us, bias_startup_1ms: i_osc within 2 % | ≤ 150 us | 77.8 / 59.5 us | 93.4 / 57.5 us | 84.6 / 61.5 us | yes |
+| window_noise: two windows 17 periods apart, 3 sigma | ≤ 0.028 nA | 0.053 nA | 0.049 nA | 0.059 nA | no |
+| window_noise_last: 102 periods apart | ≤ 0.028 nA | 0.063 nA | 0.059 nA | 0.068 nA | no |
+| osc_period | 8 to 13 us | 10.07 us | 10.13 us | 10.09 us | yes |
+| osc_fixed_time | ≤ 3 % | 5.9 % | 7.7 % | -2.2 % | no |
+| osc_slow_edges | ≤ 30 ns | 9.0 ns | 13.6 ns | 20.9 ns | yes |
+| osc_ramp_bottom | ≥ 0.25 V | 0.58 V | 0.62 V | 0.53 V | yes |
+| steer_cap | ≤ 0.1 fF | 0.060 fF | 0.022 fF | 0.084 fF | yes |
+| dac_sign | 1 | 1 | 1 | 1 | yes |
+| dac_settling: 10 us after the worst code step | ≤ 0.005 nA | 0.0030 nA | 0.0012 nA | 0.0039 nA | yes |
+| dac_carry_step: 3 sigma over 20 seeds | ≤ 0.02 nA | 0.043 nA | | | no |
+
+The planted faults are caught: the k mirror drawn with two units (tests/faults/k_mirror_two_units.patch) fails function_tt, and the guard rings left without their supply contact (tests/faults/ring_contact_missing.patch) fail LVS.
+
+## Simulation cost
+
+The whole circuit takes 3.3 s of CPU and 499 accepted time points per oscillator period at typical (func bench, cpu_per_period_s and points_per_period, same run), against the plan's 1.5 s and 250. The binary-weighted trim DAC took the first cut's 6.3 s down, and the rest is the first-cut oscillator and the start-up ringing.
 
 ## Use
 
