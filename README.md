@@ -45,7 +45,7 @@ The multiplier core (bias, amp and splitter) is drawn by cierzo/layout.py, which
 
 ## Results
 
-The figures below come from one `signoff run signoff/cierzo.toml` and one `signoff run signoff/core.toml` in the working tree of commit 8391682 on 2026-12-23, on 8 cores; the same commit's .ci/run in a clean clone is given under Simulation cost. The core (bias, amp, splitter) is drawn and every bench simulates its extraction (capacitance only); the trim DAC, steer cell and oscillator are schematics with junction areas and estimated wire loads. The verdict is SIGNOFF OPEN for cierzo.toml, with every failed row on signoff/pending, and SIGNOFF PASS for core.toml.
+The figures below come from one `signoff run signoff/cierzo.toml` and one `signoff run signoff/core.toml` in the working tree of commit 8391682 on 2026-12-23, on 8 cores; the same code's .ci/run in a clean clone (commit 510a291) is given under Simulation cost. The core (bias, amp, splitter) is drawn and every bench simulates its extraction (capacitance only); the trim DAC, steer cell and oscillator are schematics with junction areas and estimated wire loads. The verdict is SIGNOFF OPEN for cierzo.toml, with every failed row on signoff/pending, and SIGNOFF PASS for core.toml.
 
 | Row | Limit | Typical | slow_cold | fast_hot | Source | Met |
 |---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The project's own rows:
 |---|---|---|---|---|---|
 | thd_core: core output into a held vc | ≤ -30 dB | -33.8 dB | -34.0 dB | -33.1 dB | yes |
 | core_gain: drawn core alone (core.toml) | 0.1125 to 0.1375 per nA | 0.1252 | 0.1254 | 0.1251 | yes |
-| startup_slow: 1 ms ramp | ≤ 100 us | | not measured (the transient stops at 617 us) | not finished in that run | no |
+| startup_slow: 1 ms ramp | ≤ 100 us | | not measured (the transient stops at 617 us) | not measured (30-minute limit) | no |
 | bias_startup_10us, bias_startup_1ms: i_osc within 2 % | ≤ 150 us | 77.8 / 59.5 us | 93.4 / 57.5 us | 84.6 / 61.5 us | yes |
 | window_noise: two windows 17 periods apart, 3 sigma | ≤ 0.028 nA | 0.053 nA | 0.049 nA | 0.059 nA | no |
 | window_noise_last: 102 periods apart | ≤ 0.028 nA | 0.063 nA | 0.059 nA | 0.068 nA | no |
@@ -84,7 +84,7 @@ The planted faults are caught: the k mirror drawn with two units (tests/faults/k
 
 ## Simulation cost
 
-The whole circuit takes 3.3 s of CPU and 499 accepted time points per oscillator period at typical (func bench, cpu_per_period_s and points_per_period, same run), against the plan's 1.5 s and 250. The binary-weighted trim DAC took the first cut's 6.3 s down, and the rest is the first-cut oscillator and the start-up ringing.
+The whole circuit takes 3.3 s of CPU and 499 accepted time points per oscillator period at typical (func bench, cpu_per_period_s and points_per_period, same run), against the plan's 1.5 s and 250. The binary-weighted trim DAC took the first cut's 6.3 s down, and the rest is the first-cut oscillator and the start-up ringing. In the clean-clone CI run of the same commit (510a291, `HOME` empty, .ci/run exit 0, cierzo.toml SIGNOFF OPEN and core.toml SIGNOFF PASS) the func bench read 3.7 s and 499 points a period with all eight cores busy, and the whole of CI took 59.7 minutes (3582 s) on 8 cores, inside the 120-minute limit but over the 30-minute aim. The longest items are the 60 offset runs, the start-up benches (startup_slow at fast_hot reaches signoff's 30-minute limit) and the fault's three function runs after them.
 
 ## Use
 
