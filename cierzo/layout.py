@@ -175,8 +175,13 @@ def arrange(devices):
     return [device for cluster in clusters(devices) for device in cluster]
 
 
+def source_drain_width(length):
+    """Diffusion beside the gate: a contact column, and room for the risers at their pitch."""
+    return snap(max(0.29, 0.545 - length / 2))
+
+
 def footprint(device):
-    return 2 * snap(max(0.29, 0.545 - device.l / 2)) + device.l
+    return 2 * source_drain_width(device.l) + device.l
 
 
 def rings(sequence):
@@ -278,7 +283,7 @@ class Drawing:
     def mos(self, device, x):
         """One device with its diffusion from y = 0 to w, gate contact above; returns its right edge."""
         w, l = device.w, device.l
-        edge = snap(max(0.29, 0.545 - l / 2))
+        edge = source_drain_width(l)
         right = 2 * edge + l
         self.box("diff", x, 0, x + right, w)
         if device.model.endswith("_lvt"):

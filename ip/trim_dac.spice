@@ -20,61 +20,61 @@ xpc vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1
 
 * trim complements
 xi0p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, l 0.5 for low leakage at fast_hot
-xi0n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi1p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi1n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi2p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi2n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi3p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi3n trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi4p trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi4n trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi5p trim5_b trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi5n trim5_b trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi0n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, l 0.5 for low leakage at fast_hot
+xi1p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, matches xi0p
+xi1n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, matches xi0n
+xi2p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, matches xi0p
+xi2n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, matches xi0n
+xi3p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, matches xi0p
+xi3n trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, matches xi0n
+xi4p trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, matches xi0p
+xi4n trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, matches xi0n
+xi5p trim5_b trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, matches xi0p
+xi5n trim5_b trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, matches xi0n
 
 * sinking groups of 1, 2, 4, 8 and 16 units, steered to nbus or to vdd
 xnu0 nu0 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit, 50 pa, gm/id 26, 8 um2 for 3.9 % match inside the 1 pf iref limit
-xnu1 nu1 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnu2 nu2 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnu3 nu3 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnu4 nu4 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnu1 nu1 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; group of 2 units, one draw scaled by mult
+xnu2 nu2 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; group of 4 units, one draw scaled by mult
+xnu3 nu3 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; group of 8 units, one draw scaled by mult
+xnu4 nu4 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; group of 16 units, one draw scaled by mult
 xnk0 nk0 vcn nu0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; cascode, one finger for up to four units keeps its drain swing off vcn
-xnk1 nk1 vcn nu1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnk2 nk2 vcn nu2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnk3 nk3 vcn nu3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnk4 nk4 vcn nu4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnk1 nk1 vcn nu1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; cascode, 1 finger for its group
+xnk2 nk2 vcn nu2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; cascode, 1 finger for its group
+xnk3 nk3 vcn nu3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; cascode, 2 fingers for its group
+xnk4 nk4 vcn nu4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; cascode, 4 fingers for its group
 xns0 nbus trim0 nk0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, outn 0.35 v above vss keeps it past cut-off when open
-xns1 nbus trim1 nk1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xns2 nbus trim2 nk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xns3 nbus trim3 nk3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xns4 nbus trim4 nk4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xns1 nbus trim1 nk1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, matches the 1-unit group
+xns2 nbus trim2 nk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, matches the 1-unit group
+xns3 nbus trim3 nk3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, matches the 1-unit group
+xns4 nbus trim4 nk4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, matches the 1-unit group
 xnx0 vdd trim0_b nk0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dump switch
-xnx1 vdd trim1_b nk1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnx2 vdd trim2_b nk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnx3 vdd trim3_b nk3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnx4 vdd trim4_b nk4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnx1 vdd trim1_b nk1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dump switch, matches the 1-unit group
+xnx2 vdd trim2_b nk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dump switch, matches the 1-unit group
+xnx3 vdd trim3_b nk3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dump switch, matches the 1-unit group
+xnx4 vdd trim4_b nk4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dump switch, matches the 1-unit group
 
 * sourcing groups, steered to pbus or to vss
 xpu0 pu0 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit, 50 pa, gm/id 22, 10 um2 for 4.6 % match inside 1 pf on gp
-xpu1 pu1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpu2 pu2 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpu3 pu3 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpu4 pu4 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpu1 pu1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; group of 2 units, one draw scaled by mult
+xpu2 pu2 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; group of 4 units, one draw scaled by mult
+xpu3 pu3 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; group of 8 units, one draw scaled by mult
+xpu4 pu4 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; group of 16 units, one draw scaled by mult
 xpk0 pk0 vcp pu0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; cascode, one finger for up to four units keeps its drain swing off vcp
-xpk1 pk1 vcp pu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpk2 pk2 vcp pu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpk3 pk3 vcp pu3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpk4 pk4 vcp pu4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpk1 pk1 vcp pu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; cascode, 1 finger for its group
+xpk2 pk2 vcp pu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; cascode, 1 finger for its group
+xpk3 pk3 vcp pu3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; cascode, 2 fingers for its group
+xpk4 pk4 vcp pu4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; cascode, 4 fingers for its group
 xps0 pbus trim0_b pk0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, outp 0.4 v below vdd keeps it past cut-off when open
-xps1 pbus trim1_b pk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xps2 pbus trim2_b pk2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xps3 pbus trim3_b pk3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xps4 pbus trim4_b pk4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xps1 pbus trim1_b pk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, matches the 1-unit group
+xps2 pbus trim2_b pk2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, matches the 1-unit group
+xps3 pbus trim3_b pk3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, matches the 1-unit group
+xps4 pbus trim4_b pk4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, matches the 1-unit group
 xpx0 vss trim0 pk0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dump switch
-xpx1 vss trim1 pk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpx2 vss trim2 pk2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpx3 vss trim3 pk3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpx4 vss trim4 pk4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpx1 vss trim1 pk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dump switch, matches the 1-unit group
+xpx2 vss trim2 pk2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dump switch, matches the 1-unit group
+xpx3 vss trim3 pk3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dump switch, matches the 1-unit group
+xpx4 vss trim4 pk4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dump switch, matches the 1-unit group
 
 * sign, trim5 low sends pbus to outp and trim5 high nbus to outn
 xsn outn trim5 nbus vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch
