@@ -7,9 +7,15 @@ ii1 0 iin1 sin(0 {i1pk} 1k)
 ii2 0 iin2 {i2dc}
 vsteer steer_drive 0 {vdd}
 
+* vc starts below the reset floor with the comparator armed. From the operating
+* point alone the oscillator rests at its unstable mid-rail equilibrium, and at
+* slow_cold the time step collapsed when the comparator left it.
+.ic v(xip.vc)=0.3
+
 .control
 save v(fout)
-tran 100n 3.02m
+* the fit takes two whole cycles after the first, and the first edge comes up to 30 us in
+tran 100n 3.05m
 wrdata fout_thd.dat v(fout)
 .endc
 .end

@@ -80,7 +80,7 @@ The first whole circuit was read as netlists and run as waveforms at typical: th
    * - RV1
      - Offset bench, typical, seed 1: the operating point has vc at 1.80 V and the comparator tripped, three starved inverting stages of the pulse loop rest at mid-rail, and a 10 aC kick does not free them. 18 of 20 seeds stop.
      - high
-     - A new oscillator on the specification's topology, with the reset on the comparator's level, regeneration below the load so the comparator always releases, and the trip step set by a geometric ratio sized for mismatch. The design was reviewed on concrete cases before it was built (see the oscillator review below). The first candidate passed the osc bench's start cases but rested at mid-rail in the whole circuit (failure note "Redesigned oscillator sticks in the whole circuit"), so it is not taken in, and the finding stays open with the first cut in place.
+     - A new oscillator on the specification's topology, with the reset on the comparator's level, regeneration below the load so the comparator always releases, and the trip step set by a geometric ratio sized for mismatch. The design was reviewed on concrete cases before it was built (see the oscillator review below). The first candidate passed the osc bench's start cases but rested at mid-rail in the whole circuit (failure note "Redesigned oscillator sticks in the whole circuit"). A second, constant-charge candidate oscillated from every start in its own bench and in the review below (CR1 to CR7), but toggled falsely in the whole circuit (failure note "Constant-charge candidate toggles falsely in the whole circuit"). Neither is taken in, and the finding stays open with the first cut in place.
      - offset bench, whose 60 runs each start from an operating point and must oscillate (offset_raw, on the pending list); startup and startup_slow.
    * - RV2
      - 6.3 s of CPU and 530 time points per oscillator period at typical, 2.9 s without the trim DAC's 290 devices. CI took 48 minutes on this machine and 118.6 minutes on a fresh one.
@@ -105,7 +105,7 @@ The first whole circuit was read as netlists and run as waveforms at typical: th
    * - RV6
      - The function row at slow_cold read 11.6 % against 15 %, mostly from a 7.7 % fixed time.
      - low
-     - The new oscillator's fixed time held under 3 % at every corner. The first candidate reached 9 to 10 %, so the finding stays open.
+     - The new oscillator's fixed time held under 3 % at every corner. The first candidate reached 9 to 10 %. The constant-charge candidate read 0.5 to 1.4 % at the three corners but is not in the design, so the finding stays open.
      - function; osc_fixed_time.
 
 Oscillator review
@@ -157,6 +157,56 @@ The new oscillator was proposed as a ramp capacitor reset to a held floor by a f
      - medium
      - Covered by the level-sensitive reset of OR1.
      - the candidate's osc bench, runs_late_bias (i_cmp 50 us late) at every corner; startup and startup_slow rows.
+
+Constant-charge review
+----------------------
+
+The constant-charge candidate (the "Oscillator redesign" document) was reviewed as a netlist by a helper before it was taken in. The review ran the block bench in scratch decks at the three corners: the start from the operating point, forced starts with vc at 1.6 V and the latch in each state, i_cmp or the charging current absent, three charging currents, ten mismatch seeds at typical and one at slow_cold, the supply split by group at typical and fast_hot, and the supply at 1.75 and 1.85 V. The 1 ms supply ramp was not completed, and no fast_hot seed was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - At fast_hot the transient starts from a state with the pulse half on, so that the sink takes exactly the charging current, and the logic at mid-rail draws 128 uA. The cell leaves it, but only because that state is unstable.
+     - high
+     - Open: a DC bias of the latch towards reset that a trip overrides, then a whole-circuit start from the operating point at every corner and seed.
+     - offset bench from the operating point, once the candidate is in.
+   * - CR2
+     - tripped_b and expired_b have 10 to 90 % edges of 59 to 154 ns into ordinary gates.
+     - high
+     - Open: a fast regenerative stage after each starved one.
+     - osc_slow_edges row (86.9 ns at typical in the osc bench).
+   * - CR3
+     - The cell draws 134 nA at typical against the plan's 100 nA, and 542 nA at fast_hot, mostly crowbar current on the slow edges of CR2 and leakage of minimum logic at 70 C.
+     - high
+     - Open, with CR2.
+     - power row once the candidate is in.
+   * - CR4
+     - The period spreads by sigma 7.6 % over ten seeds at typical (9.55 to 11.96 us), from the timer.
+     - high
+     - Open: a larger timer capacitor with its current scaled, and a matched threshold device.
+     - osc_period row over seeds, once the offset bench runs the candidate.
+   * - CR5
+     - The period moves by 6.2 % per volt of supply, so 10 mV of drift after calibration equals about 0.12 nA of input.
+     - medium
+     - Open: a supply-independent timer swing, with the MIM spread met otherwise.
+     - not covered by a row yet.
+   * - CR6
+     - A 0.3 ns runt on the pulse (0.62 V) at slow_cold, 22 ns before a real pulse.
+     - low
+     - Found again as false toggles in the whole circuit (failure note "Constant-charge candidate toggles falsely in the whole circuit"); open.
+     - func bench.
+   * - CR7
+     - With i_cmp absent the latch stays set and vc rests at vdd, at 0.4 nA; with no charging current the cell idles at 0.05 V.
+     - low
+     - Defined states, kept. The calibration logic reports err when fout stops.
+     - cal's err output, once built.
 
 Offset budget
 -------------

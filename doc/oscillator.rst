@@ -1,7 +1,7 @@
 Oscillator redesign
 ===================
 
-The oscillator in ip/osc.spice is still the first cut, which has a stable stuck state under mismatch (failure note "Whole circuit stops oscillating with mismatch"). This page holds the redesign: the proposal below, the review of it (design review, oscillator review OR1 to OR7), and the candidate built from both, which is not yet in the design.
+The oscillator in ip/osc.spice is still the first cut, which has a stable stuck state under mismatch (failure note "Whole circuit stops oscillating with mismatch"). This page holds the redesign: the proposal below, the review of it (design review, oscillator review OR1 to OR7), the level-reset candidate built from both, and the constant-charge candidate that followed. Neither candidate is in the design yet.
 
 Proposal
 --------
@@ -81,3 +81,75 @@ The candidate follows the review. The switch is closed whenever the comparator i
      - 1 / 1 / 1
 
 A 20-seed DC sweep of the comparator alone gave a step spread of 4.8 mV (typical and slow_cold) and 6.3 mV (fast_hot), with every seed tripping and releasing at least 86 mV above the floor, which meets OR2, OR3 and OR4. The fixed time misses OR5, and in the whole circuit (func bench, typical) the candidate rested at mid-rail from its operating point in four of five points (failure note "Redesigned oscillator sticks in the whole circuit"). It was therefore not taken into ip/osc.spice.
+
+
+Constant-charge candidate
+-------------------------
+
+Two more voltage-reset cells failed on the comparator's decision time (failure note "Comparator decision too slow for a voltage-reset ramp"), so the next candidate resets vc by a fixed charge instead of to a level. A comparator trip sets a latch, and while the latch is set a 200 nA copy of the comparator bias sinks charge from vc. A timer capacitor, held at vdd between pulses, is run down by a 50 nA copy of the same unit, and the pulse ends when it reaches an NMOS threshold. The charging current keeps flowing into vc during the pulse, so in steady state each period removes exactly the charge that the period brings in:
+
+T = I_sink · t_pulse / I = 4 · C_timer · (vdd - V_th) / I
+
+Neither the comparator's delay nor the pulse length adds a fixed time, and the ramp capacitor sets only the ramp's height. The swing vdd - V_th grows from slow_cold to fast_hot and offsets the MIM spread (failure note "Pulse timer spread over the corners"). A trip that outlasts a pulse starts another, so vc cannot rest above the trip level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Part
+     - Devices
+     - Function
+   * - ramp
+     - MIM 21 x 21 um at vc
+     - about 0.9 pF, 0.2 V of ramp a pulse
+   * - sink
+     - switch w 0.42 l 0.5, twenty units w 1 l 1 of the i_cmp diode
+     - 200 nA while the pulse runs
+   * - comparator
+     - input w 1 l 1 x2 over an lvt lift w 1 l 1 x4, 20 nA PMOS load, hysteresis device x4 switched by the second stage
+     - trip near 0.88 V at typical, about 80 mV of hysteresis
+   * - second stage and Schmitt trigger
+     - PMOS w 0.42 l 0.15 against a 50 nA starved NMOS, then a 6-transistor Schmitt trigger starved at 200 nA
+     - tripped and tripped_b
+   * - timer
+     - MIM 3.1 x 3.1 um, five sink units, 20 nA starved reset
+     - pulse of about 0.7 us
+   * - detector
+     - NMOS w 1 l 1 threshold with a 20 nA pull-up enabled by the pulse and held by expired_b, 200 nA starved inverter
+     - done, held about 300 ns after the pulse (failure note "Pulse latch reset by a runt")
+   * - latch and toggle
+     - NOR set gate and NOR latch of minimum devices, sky130_fd_sc_hd__dfxbp_1
+     - pulse, pulse_b and fout
+
+Scratch osc bench runs of the version before the done fix (block bench with the osc bench's sources, 120 us, fixed time from 20 and 25 nA):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - period (us)
+     - 10.26
+     - 9.83
+     - 10.53
+   * - fixed time (%)
+     - 1.03
+     - 0.92
+     - 0.49
+   * - ramp bottom / top (V)
+     - 0.675 / 0.877
+     - 0.817 / 0.988
+     - 0.496 / 0.730
+   * - bench supply current (nA)
+     - 137
+     - 77
+     - 497
+
+The osc bench through signoff (signoff sim, schematic) on the version with the done fix read at typical 10.51 us, 1.36 % fixed time, a ramp bottom of 0.670 V and 143 nA, and at slow_cold 9.99 us, 1.15 % and 0.816 V. Both missed the slow-edge row (86.9 and 59.3 ns against 30 ns, on tripped_b and expired_b), and at slow_cold fout's period (8.74 us) did not match the pulses', because fout toggled falsely (failure note "Constant-charge candidate toggles falsely in the whole circuit").
+
+A helper reviewed the same version on concrete cases (design review, constant-charge review CR1 to CR7). It ran from the operating point at every corner and recovered from every forced start, its fixed time from a fit of three charging currents was 0.80 %, and it oscillated at ten mismatch seeds at typical. The review found the supply current over the plan, slow edges on ordinary gates, a 7.6 % period spread over seeds, and a supply sensitivity of 6.2 % per volt.
+
+In the whole circuit the func bench at typical read a shift error of 199 %, because fout toggled falsely, and 1.59 s of CPU and 351 time points per period (the first cut: 3.3 s and 499). The candidate is therefore not taken in. Its latch and toggle need stored nodes that no simulator step can move far before it can be judged in the whole circuit.
