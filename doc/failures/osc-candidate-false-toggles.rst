@@ -5,4 +5,6 @@ The constant-charge candidate met its osc bench rows except the slow-edge row at
 
 In the osc bench at slow_cold (5 ns maximum step) the pulse latch and the sky130_fd_sc_hd__dfxbp_1 toggle both flipped within one 2 ns step at 99.472 us, while their inputs (set, done and the toggle's clock) were all at 0 V, and the latch then fell back. Two bistable elements with no input switching together points to the simulator: with a step far longer than a latch's own regeneration time the implicit step has more than one solution, and Newton's method can land on the flipped one. The first cut met the same problem in its toggle, which is why its keepers are starved (failure note "Output toggle racing through" and the toggle comments in ip/osc.spice).
 
+A rerun of the same slow_cold osc bench with the toggle clocked by tripped showed two false double toggles with ngspice's default truncation-error tolerance (trtol = 7) and none with trtol = 1, at 1.7 times the run time (4.8 against 2.8 minutes), which confirms that the flips are the simulator's.
+
 Open: the candidate's latch and toggle need stored nodes that no single step can move far, such as current-limited keepers and explicit storage capacitance, before the candidate can be judged in the whole circuit. It is not in ip/osc.spice.

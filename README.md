@@ -29,7 +29,7 @@ The multiplier is class AB throughout. Three identical sinh transconductors in w
 | splitter | ip/splitter.spice | the sinh cell in feedback with a unity cascode mirror and k = 0.125 mirrors of eight unit devices, giving IA and IB |
 | trim_dac | ip/trim_dac.spice | sign and magnitude, binary-weighted groups of 1, 2, 4, 8 and 16 units of 0.05 nA in a sinking and a sourcing array, cascoded, steered and never switched off |
 | steer | ip/steer.spice | PMOS and NMOS cascode switch pairs that send outp and outn to vc or to a dump node held near the ramp's mean |
-| osc | ip/osc.spice | MIM ramp capacitor, starved comparator with a regenerative stage, fixed-width reset to a held floor, toggle output (first cut; its redesign is recorded in the "Oscillator redesign" document) |
+| osc | ip/osc.spice | MIM ramp capacitor, starved comparator with a regenerative stage, fixed-width reset to a held floor, toggle output (first cut; its redesign, a level-reset and a constant-charge candidate, is recorded in the "Oscillator redesign" document) |
 | core | ip/core.spice | bias, amp and splitter; the input loop (Go onto in1) and the splitter loop close here |
 | cierzo | ip/cierzo.spice | the whole analog IP |
 
@@ -51,8 +51,8 @@ The figures below come from one `signoff run signoff/cierzo.toml` and one `signo
 |---|---|---|---|---|---|---|
 | function_tt, function: worst shift error at (±6 nA)·(±6 nA) | ≤ 15 % | 9.0 % | 13.5 % | 1.9 % | whole circuit, extracted core | yes |
 | gain | 0.1125 to 0.1375 per nA | 0.1249 | 0.1253 | 0.1241 | extracted core | yes |
-| thd_tt, thd: Iin1 6 nA, Iin2 +6 nA | ≤ -30 dB typical, ≤ -26 dB | -32.3 dB | not measured (the transient stops at 5.8 us) | -32.5 dB | whole circuit, extracted core | typical and fast_hot only |
-| thd_8na (stretch) | ≤ -30 dB | -33.0 dB | not measured | -33.1 dB | whole circuit, extracted core | typical and fast_hot |
+| thd_tt, thd: Iin1 6 nA, Iin2 +6 nA | ≤ -30 dB typical, ≤ -26 dB | -33.1 dB | -33.9 dB | -33.0 dB | whole circuit, extracted core; signoff sim of the thd bench with vc started at 0.3 V (3.02 ms at typical and slow_cold, 3.05 ms at fast_hot), this landing | yes |
+| thd_8na (stretch) | ≤ -30 dB | -32.3 dB | -31.2 dB | -33.0 dB | whole circuit, extracted core, same runs as thd | yes |
 | offset_raw, 20 seeds a corner | ≤ 1.55 nA | 3 of 20 seeds run (0.19 to 8.8 nA) | 1 of 20 run | 5 of 20 run (0.07 to 0.40 nA) | whole circuit | no, the oscillator stops |
 | pm_splitter, worst of -8, 0, +8 nA | ≥ 45° | 58.0° | 54.7° | 57.4° | extracted core | yes |
 | pm_input, worst of -8, 0, +8 nA | ≥ 45° | 53.0° | 50.3° | 55.9° | extracted core | yes |
@@ -84,11 +84,11 @@ The planted faults are caught: the k mirror drawn with two units (tests/faults/k
 
 ## Simulation cost
 
-The whole circuit takes 3.3 s of CPU and 499 accepted time points per oscillator period at typical (func bench, cpu_per_period_s and points_per_period, same run), against the plan's 1.5 s and 250. The binary-weighted trim DAC took the first cut's 6.3 s down, and the rest is the first-cut oscillator and the start-up ringing. In the clean-clone CI run of the same commit (510a291, `HOME` empty, .ci/run exit 0, cierzo.toml SIGNOFF OPEN and core.toml SIGNOFF PASS) the func bench read 3.7 s and 499 points a period with all eight cores busy, and the whole of CI took 59.7 minutes (3582 s) on 8 cores, inside the 120-minute limit but over the 30-minute aim. The longest items are the 60 offset runs, the start-up benches (startup_slow at fast_hot reaches signoff's 30-minute limit) and the fault's three function runs after them.
+The whole circuit takes 3.3 s of CPU and 499 accepted time points per oscillator period at typical (func bench, cpu_per_period_s and points_per_period, same run), against the plan's 1.5 s and 250. The binary-weighted trim DAC took the first cut's 6.3 s down, and the rest is the first-cut oscillator and the start-up ringing. In the clean-clone CI run of the same commit (510a291, `HOME` empty, .ci/run exit 0, cierzo.toml SIGNOFF OPEN and core.toml SIGNOFF PASS) the func bench read 3.7 s and 499 points a period with all eight cores busy, and the whole of CI took 59.7 minutes (3582 s) on 8 cores, inside the 120-minute limit but over the 30-minute aim. The longest items are the 60 offset runs, the start-up benches (startup_slow at fast_hot reaches signoff's 30-minute limit) and the fault's three function runs after them. The constant-charge oscillator candidate, which is not in the design, took 1.59 s and 351 points a period in the func bench at typical (signoff sim, this landing).
 
 ## Use
 
-`make demo` installs the Python packages, draws the core and runs the whole circuit at the typical corner, printing the four frequency shifts. `make test` runs the pytest suite, draws the core, then runs `signoff run` on each configuration in signoff/ and prints signoff/pending, as CI does (.ci/run). `make gmid` writes the gm/ID tables for nfet_01v8, nfet_01v8_lvt and pfet_01v8 at tt, ss and ff under build/gmid/, from which the devices were sized. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the three corners do not reach (signoff/crossings/crossings.toml) and writes doc/crossings.rst; it is not part of CI.
+`make demo` installs the Python packages, draws the core and runs the whole circuit at the typical corner, printing the four frequency shifts. `make test` runs the pytest suite, draws the core, then runs `signoff run` on each configuration in signoff/ and prints signoff/pending, as CI does (.ci/run). `make gmid` writes the gm/ID tables for nfet_01v8, nfet_01v8_lvt and pfet_01v8 at tt, ss and ff under build/gmid/, from which the devices were sized. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the three corners do not reach (signoff/crossings/crossings.toml) and writes doc/crossings.rst; it is not part of CI. Its run of commit b903718 found steer, gain, pm, thd_core and bias_startup within their rows at all five crossings; the first-cut oscillator gave no period at slow_hot and missed its fixed-time row at three crossings, and the window-noise and DAC carry rows missed as at the three corners (signoff/pending, crossings).
 
 The project needs `signoff`, the sign-off command installed on this machine, along with ngspice and the SKY130 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row not yet met and every part of the specification not yet built.
 
