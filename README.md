@@ -51,8 +51,8 @@ The figures below come from one `signoff run signoff/cierzo.toml` and one `signo
 |---|---|---|---|---|---|---|
 | function_tt, function: worst shift error at (±6 nA)·(±6 nA) | ≤ 15 % | 9.0 % | 13.5 % | 1.9 % | whole circuit, extracted core | yes |
 | gain | 0.1125 to 0.1375 per nA | 0.1249 | 0.1253 | 0.1241 | extracted core | yes |
-| thd_tt, thd: Iin1 6 nA, Iin2 +6 nA | ≤ -30 dB typical, ≤ -26 dB | -33.1 dB | -33.9 dB | -33.0 dB | whole circuit, extracted core; signoff sim of the thd bench with vc started at 0.3 V (3.02 ms at typical and slow_cold, 3.05 ms at fast_hot), this landing | yes |
-| thd_8na (stretch) | ≤ -30 dB | -32.3 dB | -31.2 dB | -33.0 dB | whole circuit, extracted core, same runs as thd | yes |
+| thd_tt, thd: Iin1 6 nA, Iin2 +6 nA | ≤ -30 dB typical, ≤ -26 dB | -33.4 dB | -33.8 dB | -33.0 dB | whole circuit, extracted core; clean-clone CI run of 394fbd5, thd bench with vc started at 0.3 V | yes |
+| thd_8na (stretch) | ≤ -30 dB | -32.8 dB | -31.4 dB | -33.0 dB | whole circuit, extracted core, same run as thd | yes |
 | offset_raw, 20 seeds a corner | ≤ 1.55 nA | 3 of 20 seeds run (0.19 to 8.8 nA) | 1 of 20 run | 5 of 20 run (0.07 to 0.40 nA) | whole circuit | no, the oscillator stops |
 | pm_splitter, worst of -8, 0, +8 nA | ≥ 45° | 58.0° | 54.7° | 57.4° | extracted core | yes |
 | pm_input, worst of -8, 0, +8 nA | ≥ 45° | 53.0° | 50.3° | 55.9° | extracted core | yes |
