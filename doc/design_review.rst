@@ -80,7 +80,7 @@ The first whole circuit was read as netlists and run as waveforms at typical: th
    * - RV1
      - Offset bench, typical, seed 1: the operating point has vc at 1.80 V and the comparator tripped, three starved inverting stages of the pulse loop rest at mid-rail, and a 10 aC kick does not free them. 18 of 20 seeds stop.
      - high
-     - A new oscillator on the specification's topology, with the reset on the comparator's level, regeneration below the load so the comparator always releases, and the trip step set by a geometric ratio sized for mismatch. The design was reviewed on concrete cases before it was built (see the oscillator review below). The first candidate passed the osc bench's start cases but rested at mid-rail in the whole circuit (failure note "Redesigned oscillator sticks in the whole circuit"). A second, constant-charge candidate oscillated from every start in its own bench and in the review below (CR1 to CR7), but toggled falsely in the whole circuit (failure note "Constant-charge candidate toggles falsely in the whole circuit"). Neither is taken in, and the finding stays open with the first cut in place.
+     - A new oscillator on the specification's topology, with the reset on the comparator's level, regeneration below the load so the comparator always releases, and the trip step set by a geometric ratio sized for mismatch. The design was reviewed on concrete cases before it was built (see the oscillator review below). The first candidate passed the osc bench's start cases but rested at mid-rail in the whole circuit (failure note "Redesigned oscillator sticks in the whole circuit"). A second, constant-charge candidate oscillated from every start in its own bench and in the review below (CR1 to CR7), but toggled falsely in the whole circuit (failure note "Constant-charge candidate toggles falsely in the whole circuit"). Its second version toggles correctly and meets the function row at typical and fast_hot, but finds no operating point at slow_cold (failure note "No operating point for the constant-charge oscillator at slow_cold"). None is taken in, and the finding stays open with the first cut in place.
      - offset bench, whose 60 runs each start from an operating point and must oscillate (offset_raw, on the pending list); startup and startup_slow.
    * - RV2
      - 6.3 s of CPU and 530 time points per oscillator period at typical, 2.9 s without the trim DAC's 290 devices. CI took 48 minutes on this machine and 118.6 minutes on a fresh one.
@@ -180,7 +180,7 @@ The constant-charge candidate (the "Oscillator redesign" document) was reviewed 
    * - CR2
      - tripped_b and expired_b have 10 to 90 % edges of 59 to 154 ns into ordinary gates.
      - high
-     - Open: a fast regenerative stage after each starved one.
+     - Open: a fast regenerative stage after each starved one. The second version finishes each edge with a full-strength path enabled by the stage's input and output, and its slowest edge reads 15 to 20 ns in the osc bench, but it is not in the design.
      - osc_slow_edges row (86.9 ns at typical in the osc bench).
    * - CR3
      - The cell draws 134 nA at typical against the plan's 100 nA, and 542 nA at fast_hot, mostly crowbar current on the slow edges of CR2 and leakage of minimum logic at 70 C.

@@ -1,7 +1,7 @@
 Oscillator redesign
 ===================
 
-The oscillator in ip/osc.spice is still the first cut, which has a stable stuck state under mismatch (failure note "Whole circuit stops oscillating with mismatch"). This page holds the redesign: the proposal below, the review of it (design review, oscillator review OR1 to OR7), the level-reset candidate built from both, and the constant-charge candidate that followed. Neither candidate is in the design yet.
+The oscillator in ip/osc.spice is still the first cut, which has a stable stuck state under mismatch (failure note "Whole circuit stops oscillating with mismatch"). This page holds the redesign: the proposal below, the review of it (design review, oscillator review OR1 to OR7), the level-reset candidate built from both, and two versions of the constant-charge candidate that followed. None of them is in the design yet.
 
 Proposal
 --------
@@ -153,3 +153,64 @@ The osc bench through signoff (signoff sim, schematic) on the version with the d
 A helper reviewed the same version on concrete cases (design review, constant-charge review CR1 to CR7). It ran from the operating point at every corner and recovered from every forced start, its fixed time from a fit of three charging currents was 0.80 %, and it oscillated at ten mismatch seeds at typical. The review found the supply current over the plan, slow edges on ordinary gates, a 7.6 % period spread over seeds, and a supply sensitivity of 6.2 % per volt.
 
 In the whole circuit the func bench at typical read a shift error of 199 %, because fout toggled falsely, and 1.59 s of CPU and 351 time points per period (the first cut: 3.3 s and 499). The candidate is therefore not taken in. Its latch and toggle need stored nodes that no simulator step can move far before it can be judged in the whole circuit.
+
+Second constant-charge candidate
+--------------------------------
+
+The second candidate keeps the comparator, the sink and the timer of the first and replaces the parts that the whole circuit had shown wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Part
+     - Devices
+     - Function
+   * - pulse state
+     - set path of two l 0.5 PMOS (set_b, done), l 0.5 clear NMOS (done), keeper starved at 10 nA up and 20 nA down, two buffer inverters
+     - a state node that no 100 ns step can flip, and a pulse at full swing into the sink and the timer
+   * - toggle
+     - the first cut's master-slave toggle with non-overlapping phases and starved keepers
+     - fout, one edge a period
+   * - Schmitt trigger and finish
+     - starving raised to 400 nA, an inverter and a buffer after it, two series paths gated by trip and tripped
+     - tripped_b edges under 10 ns
+   * - detector
+     - a second 100 nA pull-up on timer_low switched by expired_b, 400 nA starved inverter with l 0.5 sinks, finishing paths gated by done, the pulse and timer_low
+     - expired_b edges under 20 ns
+   * - timer reset
+     - 100 nA starved source
+     - the timer recovers in about 0.5 us
+
+The osc bench through signoff on the version before the state buffer (schematic) read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - period (us)
+     - 10.77
+     - 10.28
+     - 10.42
+   * - fixed time (%)
+     - 1.42
+     - 1.71
+     - 1.20
+   * - slowest edge (ns)
+     - 15.3
+     - 15.4
+     - 19.9
+   * - ramp bottom (V)
+     - 0.667
+     - 0.813
+     - 0.495
+   * - bench supply current (nA)
+     - 105
+     - 91
+     - 277
+
+Every osc row was met at the three corners. In the whole circuit the buffered version gave a shift error of 7.6 % at typical (3.3 s of CPU and 450 time points a period) and 8.8 % at fast_hot (2.8 s and 386). Before the buffer, the whole circuit at fast_hot rested from its operating point with the pulse state at 1.67 V, the timer at 0.50 V and done at 0.39 V, because the half-high state half-opened the timer's reset switch. At slow_cold no operating point was found in any version (failure note "No operating point for the constant-charge oscillator at slow_cold"), so the candidate is not in ip/osc.spice. The period spread over seeds (CR4) and the supply sensitivity (CR5) were not worked on.

@@ -8,3 +8,5 @@ In the osc bench at slow_cold (5 ns maximum step) the pulse latch and the sky130
 A rerun of the same slow_cold osc bench with the toggle clocked by tripped showed two false double toggles with ngspice's default truncation-error tolerance (trtol = 7) and none with trtol = 1, at 1.7 times the run time (4.8 against 2.8 minutes), which confirms that the flips are the simulator's.
 
 Open: the candidate's latch and toggle need stored nodes that no single step can move far, such as current-limited keepers and explicit storage capacitance, before the candidate can be judged in the whole circuit. It is not in ip/osc.spice.
+
+In the second candidate the NOR latch became a pulse state node set and cleared by input-gated devices and held by a keeper starved at 10 and 20 nA, buffered twice before it reaches the sink and the timer, and the sky130_fd_sc_hd__dfxbp_1 toggle gave way to the first cut's toggle with its starved keepers. In the whole circuit the func bench then read a shift error of 7.6 % at typical and 8.8 % at fast_hot, with fout's edges following the pulses (signoff sim, run folder build/func4 of a scratch worktree), but at slow_cold no operating point was found (failure note "No operating point for the constant-charge oscillator at slow_cold").
