@@ -13,18 +13,14 @@ def parameters(fields):
     return dict(field.split("=", 1) for field in fields if "=" in field)
 
 
-def test_trim_dac_groups_are_weighted_units():
-    for side in ("n", "p"):
-        lines = device_lines("trim_dac")
-        binary = sorted(fields for fields in lines if re.fullmatch(f"x{side}u\\d", fields[0]))
-        thermometer = [fields for fields in lines if re.fullmatch(f"x{side}t\\d", fields[0])]
-        assert len(binary) == 2
-        assert len(thermometer) == 7
-        weights = [(fields, 2**index) for index, fields in enumerate(binary)]
-        weights += [(fields, 4) for fields in thermometer]
+def test_trim_dac_groups_are_binary_weighted_units():
+    for prefix in ("xnu", "xpu"):
+        groups = [fields for fields in device_lines("trim_dac") if re.fullmatch(prefix + r"\d", fields[0])]
+        assert len(groups) == 5
         shapes = set()
-        for fields, weight in weights:
+        for index, fields in enumerate(sorted(groups)):
             values = parameters(fields)
+            weight = 2**index
             assert int(values.get("m", 1)) == weight
             assert int(values.get("mult", 1)) == weight
             shapes.add((values["w"], values["l"]))

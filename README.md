@@ -27,7 +27,7 @@ The multiplier is class AB throughout. Three identical sinh transconductors in w
 | bias | ip/bias.spice | cascode PMOS mirror from the 1 nA input, with a DC start-up that injects current while the mirror carries none; 1 nA copies, the 20 nA charging current, the DAC reference, the comparator's starving current and vref |
 | amp | ip/amp.spice | Go, GA and GB, three instances of one flipped-follower sinh cell with small inputs and cascodes gated from vref, so in1 stays light; outp carries the sourced and outn the sunk part of the product |
 | splitter | ip/splitter.spice | the sinh cell in feedback with a unity cascode mirror and k = 0.125 mirrors of eight unit devices, giving IA and IB |
-| trim_dac | ip/trim_dac.spice | sign and magnitude in a sinking and a sourcing array of 31 units of 0.05 nA each, trim1 and trim0 on binary groups of 2 and 1 units, trim4 to trim2 on seven thermometer groups of 4 units, cascoded, steered and never switched off |
+| trim_dac | ip/trim_dac.spice | sign and magnitude, binary-weighted groups of 1, 2, 4, 8 and 16 units of 0.05 nA in a sinking and a sourcing array, cascoded, steered and never switched off |
 | steer | ip/steer.spice | PMOS and NMOS cascode switch pairs that send outp and outn to vc or to a dump node held near the ramp's mean |
 | osc | ip/osc.spice | MIM ramp capacitor, starved comparator with a regenerative stage, fixed-width reset to a held floor, toggle output (first cut; its redesign, a level-reset and a constant-charge candidate, is recorded in the "Oscillator redesign" document) |
 | core | ip/core.spice | bias, amp and splitter; the input loop (Go onto in1) and the splitter loop close here |
