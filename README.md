@@ -29,7 +29,7 @@ The multiplier is class AB throughout. Three identical sinh transconductors in w
 | splitter | ip/splitter.spice | the sinh cell in feedback with a unity cascode mirror and k = 0.125 mirrors of eight unit devices, giving IA and IB |
 | trim_dac | ip/trim_dac.spice | sign and magnitude, binary-weighted groups of 1, 2, 4, 8 and 16 units of 0.05 nA in a sinking and a sourcing array, cascoded, steered and never switched off |
 | steer | ip/steer.spice | PMOS and NMOS cascode switch pairs that send outp and outn to vc or to a dump node held near the ramp's mean |
-| osc | ip/osc.spice | MIM ramp capacitor, starved comparator with a regenerative stage, fixed-width reset to a held floor, toggle output (first cut; its redesign, a level-reset and a constant-charge candidate, is recorded in the "Oscillator redesign" document) |
+| osc | ip/osc.spice | MIM ramp capacitor, starved comparator with a regenerative stage, fixed-width reset to a held floor, toggle output (first cut; its redesign, a level-reset candidate and two versions of a constant-charge candidate, is recorded in the "Oscillator redesign" document) |
 | core | ip/core.spice | bias, amp and splitter; the input loop (Go onto in1) and the splitter loop close here |
 | cierzo | ip/cierzo.spice | the whole analog IP |
 
@@ -84,7 +84,7 @@ The planted faults are caught: the k mirror drawn with two units (tests/faults/k
 
 ## Simulation cost
 
-The whole circuit takes 3.3 s of CPU and 499 accepted time points per oscillator period at typical (func bench, cpu_per_period_s and points_per_period, same run), against the plan's 1.5 s and 250. The binary-weighted trim DAC took the first cut's 6.3 s down, and the rest is the first-cut oscillator and the start-up ringing. In the clean-clone CI run of the same commit (510a291, `HOME` empty, .ci/run exit 0, cierzo.toml SIGNOFF OPEN and core.toml SIGNOFF PASS) the func bench read 3.7 s and 499 points a period with all eight cores busy, and the whole of CI took 59.7 minutes (3582 s) on 8 cores, inside the 120-minute limit but over the 30-minute aim. The longest items are the 60 offset runs, the start-up benches (startup_slow at fast_hot reaches signoff's 30-minute limit) and the fault's three function runs after them. The constant-charge oscillator candidate, which is not in the design, took 1.59 s and 351 points a period in the func bench at typical (signoff sim, this landing).
+The whole circuit takes 3.3 s of CPU and 499 accepted time points per oscillator period at typical (func bench, cpu_per_period_s and points_per_period, same run), against the plan's 1.5 s and 250. The binary-weighted trim DAC took the first cut's 6.3 s down, and the rest is the first-cut oscillator and the start-up ringing. In the clean-clone CI run of the same commit (510a291, `HOME` empty, .ci/run exit 0, cierzo.toml SIGNOFF OPEN and core.toml SIGNOFF PASS) the func bench read 3.7 s and 499 points a period with all eight cores busy, and the whole of CI took 59.7 minutes (3582 s) on 8 cores, inside the 120-minute limit but over the 30-minute aim. The longest items are the 60 offset runs, the start-up benches (startup_slow at fast_hot reaches signoff's 30-minute limit) and the fault's three function runs after them. The constant-charge oscillator candidate, which is not in the design, took 1.59 s and 351 points a period in the func bench at typical (signoff sim, this landing). Its second version took 3.3 s and 450 points a period at typical (signoff sim in a scratch worktree, not in the design). The clean-clone CI run of commit 35d7362 (`HOME` empty, .ci/run exit 0, cierzo.toml SIGNOFF OPEN and core.toml SIGNOFF PASS) took 55.4 minutes (3321 s) on 8 cores.
 
 ## Use
 
