@@ -180,7 +180,7 @@ The second candidate keeps the comparator, the sink and the timer of the first a
      - expired_b edges under 20 ns
    * - timer reset
      - 100 nA starved source
-     - the timer recovers in about 0.5 us
+     - the timer recovers in about 0.5 us (estimated from its capacitance and swing, not measured)
 
 The osc bench through signoff on the version before the state buffer (schematic) read:
 

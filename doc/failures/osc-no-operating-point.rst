@@ -1,7 +1,7 @@
 No operating point for the constant-charge oscillator at slow_cold
 ==================================================================
 
-With the second constant-charge candidate in the whole circuit, the func bench at slow_cold found no operating point in any of its five runs (signoff sim, run folder build/func4): dynamic and true gmin stepping and source stepping failed, and ngspice's transient fallback stopped at its first time point with every node at NaN. The startup bench's settled run at slow_cold failed the same way, while its ramp run, which starts from a 0.3 V supply, converged. At typical and fast_hot the same netlist converged by true gmin stepping.
+With the second constant-charge candidate in the whole circuit, the func bench at slow_cold found no operating point in any of its five runs (signoff sim, run folder build/func4 of a scratch worktree): dynamic and true gmin stepping and source stepping failed, and ngspice's transient fallback stopped at its first time point with every node at NaN. The startup bench's settled run at slow_cold failed the same way, while its ramp run, which starts from a 0.3 V supply, converged. At typical and fast_hot the same netlist converged by true gmin stepping.
 
 Scratch copies of the slow_cold run showed the following:
 
