@@ -98,21 +98,6 @@ def window(edges, start, count=WINDOW_PERIODS):
     return later[count] - later[0]
 
 
-def offset_na(dump_window, vc_window):
-    """Offset as the calibration sees it, from the dump and vc windows."""
-    return CHARGE_CURRENT_NA * (dump_window / vc_window - 1.0)
-
-
-def offset(folder, vdd):
-    dump = fout_edges(folder, "fout_dump.dat", vdd)
-    connected = fout_edges(folder, "fout_vc.dat", vdd)
-    for name, edges in (("dump", dump), ("vc", connected)):
-        if edges.size < 3:
-            raise measure.MeasurementError(f"fout does not run with the product at {name}")
-    value = offset_na(window(dump, dump[2]), window(connected, connected[2]))
-    return {"offset_signed_na": value, "offset_raw_na": abs(value)}
-
-
 def full_periods_end(edges, settled_period, count=3):
     """End of the first run of count full periods, each within a factor of the settled one."""
     periods = np.diff(edges)
@@ -177,7 +162,6 @@ BENCHES = {
     "func": func,
     "thd": thd,
     "thd_core": thd_core,
-    "offset": offset,
     "startup": startup,
     "startup_slow": startup_slow,
     "noise": noise,

@@ -21,7 +21,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - The steered node (amp and DAC drains) rides the ramp only when connected to vc, so equal counts leave 20 nA x dC/C, 1 to 2 nA, beyond the trim range.
      - high
      - Separate sourced and sunk outputs (outp, outn) held at fixed voltages by cascode switch pairs, so vc sees the same drains in both states.
-     - steer_cap row of the project's configuration (steer bench, every corner, at 4.75 nA sourced and 0.25 nA sunk). offset_raw is taken from counts in both states. The difference at the calibration's own operating point, and the model's use of the measured capacitances, are not built yet and are on the pending list.
+     - steer_cap row of the project's configuration (steer bench, every corner, at 4.75 nA sourced and 0.25 nA sunk). The offset bench reads the DC current into vc with steer at vc, and the count-based offset in both steer states returns with the oscillator's redesign. The difference at the calibration's own operating point, and the model's use of the measured capacitances, are not built yet and are on the pending list.
    * - DR3
      - A 1 G source model takes 0.4 to 0.9 nA from each input near vref, so the function rows err by 13 to 30 % while the gain bench cancels it.
      - high
@@ -81,7 +81,7 @@ The first whole circuit was read as netlists and run as waveforms at typical: th
      - Offset bench, typical, seed 1: the operating point has vc at 1.80 V and the comparator tripped, three starved inverting stages of the pulse loop rest at mid-rail, and a 10 aC kick does not free them. 18 of 20 seeds stop.
      - high
      - A new oscillator on the specification's topology, with the reset on the comparator's level, regeneration below the load so the comparator always releases, and the trip step set by a geometric ratio sized for mismatch. The design was reviewed on concrete cases before it was built (see the oscillator review below). The first candidate passed the osc bench's start cases but rested at mid-rail in the whole circuit (failure note "Redesigned oscillator sticks in the whole circuit"). A second, constant-charge candidate oscillated from every start in its own bench and in the review below (CR1 to CR7), but toggled falsely in the whole circuit (failure note "Constant-charge candidate toggles falsely in the whole circuit"). Its second version toggles correctly and meets the function row at typical and fast_hot, but finds no operating point at slow_cold (failure note "No operating point for the constant-charge oscillator at slow_cold"). None is taken in, and the finding stays open with the first cut in place.
-     - offset bench, whose 60 runs each start from an operating point and must oscillate (offset_raw, on the pending list); startup and startup_slow.
+     - startup and startup_slow. The offset bench covered this case while it read the offset from counts; it is now a DC deck (RV7), and a stuck-state bench that starts the whole circuit from its operating point and from forced states is not built yet (oscillator_redesign on the pending list).
    * - RV2
      - 6.3 s of CPU and 530 time points per oscillator period at typical, 2.9 s without the trim DAC's 290 devices. CI took 48 minutes on this machine and 118.6 minutes on a fresh one.
      - high
@@ -107,6 +107,26 @@ The first whole circuit was read as netlists and run as waveforms at typical: th
      - low
      - The new oscillator's fixed time held under 3 % at every corner. The first candidate reached 9 to 10 %. The constant-charge candidate read 0.5 to 1.4 % at the three corners but is not in the design, so the finding stays open.
      - function; osc_fixed_time.
+
+Review of the second landing
+----------------------------
+
+The second landing was read as netlists, and the DC current of core, trim DAC and steer cell into a held vc was run over 20 seeds at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV7
+     - The offset before trim was read from the counts of a whole-circuit oscillator that had stopped or misbehaved in most seeds (0.19, 0.60 and 8.8 nA at typical, 51 of 60 runs with no value). The DC current into vc held at the ramp's mean reads a sigma of 0.030 nA and at most 0.052 nA over 20 seeds at every corner, and the 60 whole-circuit runs took about a third of CI.
+     - high
+     - The offset bench is a DC deck of core, trim DAC at code 0 and steer cell, with vc held at the ramp's mean of each corner and both inputs at zero. It also prints the feedthrough of 6 nA on each input alone. The calibration's own view from counts returns once the oscillator runs at every seed.
+     - offset_raw row (offset bench, 20 seeds at each corner, extracted core).
 
 Oscillator review
 -----------------

@@ -62,28 +62,6 @@ def test_worst_point_in_either_order(first, second):
     assert worst == max(errors.values())
 
 
-def test_offset_sign_and_size(tmp_path):
-    write_train(tmp_path, "fout_dump.dat", 20e-9)
-    write_train(tmp_path, "fout_vc.dat", 20.5e-9)
-    figures = post.offset(str(tmp_path), VDD)
-    assert figures["offset_signed_na"] == pytest.approx(0.5, abs=0.01)
-    assert figures["offset_raw_na"] == pytest.approx(0.5, abs=0.01)
-
-
-def test_offset_of_a_stopped_oscillator_fails(tmp_path):
-    time = np.linspace(0, 300e-6, 1000)
-    np.savetxt(tmp_path / "fout_dump.dat", np.column_stack([time, np.full_like(time, VDD)]))
-    write_train(tmp_path, "fout_vc.dat", 20e-9)
-    with pytest.raises(measure.MeasurementError):
-        post.offset(str(tmp_path), VDD)
-
-
-def test_offset_swapped_states_change_sign(tmp_path):
-    write_train(tmp_path, "fout_dump.dat", 20.5e-9)
-    write_train(tmp_path, "fout_vc.dat", 20e-9)
-    assert post.offset(str(tmp_path), VDD)["offset_signed_na"] == pytest.approx(-0.488, abs=0.01)
-
-
 def test_startup_counts_from_the_ramp_end(tmp_path):
     write_train(tmp_path, "fout_ramp.dat", 20e-9, duration=500e-6, start=30e-6)
     write_train(tmp_path, "fout_settled.dat", 20e-9)

@@ -16,7 +16,7 @@ The thd bench now starts vc at 0.3 V with .ic. This is below the reset floor at 
 
 With the start at 0.3 V the bench ran its full length at every corner, with no singular-matrix warning. The runs at 3.02 ms, with one cycle in the fit, read -33.9 dB at 6 nA and -31.2 dB at 8 nA at slow_cold, and -33.1 and -32.3 dB at typical. The run at 3.05 ms at fast_hot, with two cycles, read -33.0 and -33.0 dB. The slow_cold and typical figures need a run of the 3.05 ms bench before they replace the table's.
 
-The func, offset and power benches and the settled half of the startup bench also start from the operating point. They pass now, but they depend on the same chance.
+The func and power benches and the settled half of the startup bench also start from the operating point, as the offset bench did while it read counts. They pass now, but they depend on the same chance.
 
 Start-up ringing on a slow ramp
 -------------------------------
