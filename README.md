@@ -53,13 +53,21 @@ The figures below come from one `signoff run signoff/cierzo.toml` and one `signo
 | gain | 0.1125 to 0.1375 per nA | 0.1249 | 0.1253 | 0.1241 | extracted core | yes |
 | thd_tt, thd: Iin1 6 nA, Iin2 +6 nA | ≤ -30 dB typical, ≤ -26 dB | -33.4 dB | -33.8 dB | -33.0 dB | whole circuit, extracted core; clean-clone CI run of 394fbd5, thd bench with vc started at 0.3 V | yes |
 | thd_8na (stretch) | ≤ -30 dB | -32.8 dB | -31.4 dB | -33.0 dB | whole circuit, extracted core, same run as thd | yes |
-| offset_raw, 20 seeds a corner | ≤ 1.55 nA | 3 of 20 seeds run (0.19 to 8.8 nA) | 1 of 20 run | 5 of 20 run (0.07 to 0.40 nA) | whole circuit | no, the oscillator stops |
+| offset_raw: largest of 20 seeds | ≤ 1.55 nA | 0.050 nA | 0.049 nA | 0.052 nA | DC, extracted core with schematic trim DAC and steer; signoff sim in the working tree of f3ee793 | yes |
 | pm_splitter, worst of -8, 0, +8 nA | ≥ 45° | 58.0° | 54.7° | 57.4° | extracted core | yes |
 | pm_input, worst of -8, 0, +8 nA | ≥ 45° | 53.0° | 50.3° | 55.9° | extracted core | yes |
 | startup, 10 us ramp | ≤ 100 us | 71.7 us | 72.5 us | 78.6 us | whole circuit | yes |
 | power | ≤ 360 nW | 210.5 nW | | | whole circuit | yes |
 | offset_cal, cal_time, model_gain, jitter | | | | | model not built | no |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | logic not built | no |
+
+The offset before trim is the DC current that the core, the trim DAC at code 0 and the steer cell put into vc, held at the ramp's mean, with both inputs at zero. Its distribution over the 20 seeds of each corner, with the feedthrough of 6 nA on one input while the other is at zero, is below (offset bench, extracted core, `signoff sim signoff/cierzo.toml offset` at each corner in the working tree of f3ee793). The feedthrough is not removed by a calibration at zero input and has no row yet.
+
+| Corner | Mean (nA) | Sigma (nA) | Largest magnitude (nA) | in1 feedthrough, sigma / largest (nA) | in2 feedthrough, sigma / largest (nA) |
+|---|---|---|---|---|---|
+| typical | -0.005 | 0.030 | 0.050 | 0.153 / 0.390 | 0.141 / 0.238 |
+| slow_cold | -0.006 | 0.030 | 0.049 | 0.155 / 0.418 | 0.147 / 0.251 |
+| fast_hot | -0.002 | 0.030 | 0.052 | 0.147 / 0.353 | 0.132 / 0.209 |
 
 The project's own rows:
 
@@ -103,6 +111,6 @@ The project needs `signoff`, the sign-off command installed on this machine, alo
 
 ## Benches
 
-Every bench feeds the signal inputs as current sources with 100 G in parallel with 0.5 pF, ibias as a 1 nA source under an NMOS cascode, and logic inputs through 1 k with 1 ns edges. The whole-circuit benches (func, thd, offset, startup, startup_slow, power) share bench/whole.spice, which loads fout with a sky130_fd_sc_hd__dfxtp_1, holds steer at vc and trim at 0 (the calibration logic's reset state), and brings the 1 nA reference up with the supply. Each function point is its own transient from its own operating point, and its shift is taken over the last 8 periods. The func bench also prints the CPU time and accepted time points per oscillator period from ngspice's own statistics. THD is fitted by least squares to 1/T of each period placed at its midpoint (cierzo/measure.py), and thd_core fits the core's output current into a held vc the same way. The startup bench counts from the end of a 10 us supply ramp to the end of the third of three consecutive full periods, each within a factor of 1.5 of a settled run's period, and startup_slow does the same after a 1 ms ramp. Both ramps start at 0.3 V, because at slow_cold ngspice finds no operating point with the supply at 0 V. The noise bench takes the charging current's spectrum from .noise, because ngspice devices are silent in transient, and integrates it over the difference of two 16-period windows, 17 periods apart and at the last trial's spacing of 102 periods.
+Every bench feeds the signal inputs as current sources with 100 G in parallel with 0.5 pF, ibias as a 1 nA source under an NMOS cascode, and logic inputs through 1 k with 1 ns edges. The whole-circuit benches (func, thd, startup, startup_slow, power) share bench/whole.spice, which loads fout with a sky130_fd_sc_hd__dfxtp_1, holds steer at vc and trim at 0 (the calibration logic's reset state), and brings the 1 nA reference up with the supply. Each function point is its own transient from its own operating point, and its shift is taken over the last 8 periods. The func bench also prints the CPU time and accepted time points per oscillator period from ngspice's own statistics. THD is fitted by least squares to 1/T of each period placed at its midpoint (cierzo/measure.py), and thd_core fits the core's output current into a held vc the same way. The startup bench counts from the end of a 10 us supply ramp to the end of the third of three consecutive full periods, each within a factor of 1.5 of a settled run's period, and startup_slow does the same after a 1 ms ramp. Both ramps start at 0.3 V, because at slow_cold ngspice finds no operating point with the supply at 0 V. The offset bench is a DC deck of core, trim DAC and steer cell with vc and the charging output held at the ramp's mean of each corner (0.68 V at typical, 0.71 V at slow_cold and 0.65 V at fast_hot, the mean of the osc bench's ramp bottom and top, 0.582 to 0.785 V, 0.617 to 0.804 V and 0.532 to 0.761 V in `signoff sim signoff/cierzo.toml osc` at each corner in the working tree of f3ee793), so it needs no running oscillator and takes seconds a seed. The noise bench takes the charging current's spectrum from .noise, because ngspice devices are silent in transient, and integrates it over the difference of two 16-period windows, 17 periods apart and at the last trial's spacing of 102 periods.
 
 Every simulation runs with chgtol = 1e-17 C and abstol = 1e-15 A, because the default charge tolerance exceeds the charge on the oscillator's small nodes, and with gear integration, because trapezoidal integration stopped the slow_cold transients (failure notes "Oscillator output wrong under the simulator's default step control" and "Whole-circuit transients stopping at slow_cold").
