@@ -8,7 +8,6 @@ import numpy as np
 
 from cierzo import measure, window_noise
 
-CHARGE_CURRENT_NA = 20.0
 EXPECTED_SHIFT_PCT = 22.5
 POINTS = {"pp": (1, 1), "pm": (1, -1), "mp": (-1, 1), "mm": (-1, -1)}
 WINDOW_PERIODS = 16
