@@ -1,5 +1,6 @@
 bias_startup: settling of the charging current after a slow and a fast supply ramp
 .include $ROOT/ip/core.spice
+.include $ROOT/bench/ramp_mean.spice
 .param ramp=10u
 
 * supply, reference sink and its cascode gate ramp together. The supply starts at
@@ -23,10 +24,10 @@ xcore vdd 0 ibias in1 in2 outp outn i_osc i_dac i_cmp i_steer core
 * next stages: steer cell to vc, oscillator input held at the ramp mean; the held
 * nodes ramp with the supply, so no drain junction is forward biased at zero supply
 xsteer vdd 0 i_steer outp outn vc steer steer
-vvc vc 0 pwl(0 0 {ramp} 0.9)
+vvc vc 0 pwl(0 0 {ramp} {vc_mean})
 vst st 0 pwl(0 0 {ramp} {vdd})
 rst st steer 1k
-vosc i_osc 0 pwl(0 0 {ramp} 0.9)
+vosc i_osc 0 pwl(0 0 {ramp} {vc_mean})
 vdac i_dac 0 pwl(0 0 {ramp} 0.35)
 vcmp i_cmp 0 pwl(0 0 {ramp} 0.4)
 

@@ -1,5 +1,6 @@
 core_gain: drawn core alone, outputs held at the steer cell's levels, dc points at -6, 0 and +6 nA
 .include $ROOT/ip/core.spice
+.include $ROOT/bench/ramp_mean.spice
 
 vsup vdd 0 {vdd}
 
@@ -22,7 +23,7 @@ xcore vdd 0 ibias in1 in2 outp outn i_osc i_dac i_cmp i_steer core
 * next stages held as ammeters at the steer cell's source levels
 voutp outp 0 {vdd-0.4}
 voutn outn 0 0.35
-vosc i_osc 0 0.9
+vosc i_osc 0 {vc_mean}
 vdac i_dac 0 0.35
 vcmp i_cmp 0 0.4
 vsteer i_steer 0 0.35

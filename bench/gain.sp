@@ -1,5 +1,6 @@
 gain: core, dc points at -6, 0 and +6 nA on each input, offset cancelled
 .include $ROOT/ip/core.spice
+.include $ROOT/bench/ramp_mean.spice
 
 vsup vdd 0 {vdd}
 * bias input: 1 nA through an nfet cascode
@@ -20,10 +21,10 @@ xcore vdd 0 ibias in1 in2 outp outn i_osc i_dac i_cmp i_steer core
 
 * next stages: steer cell to vc, vc held at the ramp mean
 xsteer vdd 0 i_steer outp outn vc steer steer
-vvc vc 0 0.9
+vvc vc 0 {vc_mean}
 vst st 0 {vdd}
 rst st steer 1k
-vosc i_osc 0 0.9
+vosc i_osc 0 {vc_mean}
 vdac i_dac 0 0.35
 vcmp i_cmp 0 0.4
 

@@ -1,5 +1,6 @@
 noise: current noise of the 20 nA charging branch, for the difference of two counting windows
 .include $ROOT/ip/bias.spice
+.include $ROOT/bench/ramp_mean.spice
 
 vsup vdd 0 {vdd}
 
@@ -13,7 +14,7 @@ cib ibias 0 0.5p
 xbias vdd 0 ibias vref io_amp io_split i_osc i_dac i_cmp i_steer bias
 
 * receivers: the ramp held at its mean, nmos diodes elsewhere
-vvc i_osc_sense 0 0.9
+vvc i_osc_sense 0 {vc_mean}
 vosc i_osc i_osc_sense 0
 xrcmp i_cmp i_cmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrdac i_dac i_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58

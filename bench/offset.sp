@@ -1,9 +1,6 @@
 offset: core, trim DAC at code 0 and steer cell into vc held at the ramp's mean, dc
 .include $ROOT/ip/core.spice
-
-* ramp mean, (bottom + top) / 2 from the osc bench: 0.68 V at typical, 0.71 V at
-* slow_cold and 0.65 V at fast_hot, which lie on one line in the supply
-.param vc_mean={0.68 - (vdd - 1.8) / 6}
+.include $ROOT/bench/ramp_mean.spice
 
 vsup vdd 0 {vdd}
 

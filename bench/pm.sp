@@ -1,5 +1,6 @@
 pm: loop gain of the input loop (go) and the splitter loop by tian probes
 .param i1dc=0 i2dc=0
+.include $ROOT/bench/ramp_mean.spice
 
 vsup vdd 0 {vdd}
 * bias input: 1 nA through an nfet cascode
@@ -28,10 +29,10 @@ iprobe2 0 in2 dc 0 ac 0
 
 * next stages
 xsteer vdd 0 i_steer outp outn vc steer steer
-vvc vc 0 0.9
+vvc vc 0 {vc_mean}
 vst st 0 {vdd}
 rst st steer 1k
-vosc i_osc 0 0.9
+vosc i_osc 0 {vc_mean}
 vdac i_dac 0 0.35
 vcmp i_cmp 0 0.4
 
