@@ -111,6 +111,6 @@ The project needs `signoff`, the sign-off command installed on this machine, alo
 
 ## Benches
 
-Every bench feeds the signal inputs as current sources with 100 G in parallel with 0.5 pF, ibias as a 1 nA source under an NMOS cascode, and logic inputs through 1 k with 1 ns edges. The whole-circuit benches (func, thd, startup, startup_slow, power) share bench/whole.spice, which loads fout with a sky130_fd_sc_hd__dfxtp_1, holds steer at vc and trim at 0 (the calibration logic's reset state), and brings the 1 nA reference up with the supply. Each function point is its own transient from its own operating point, and its shift is taken over the last 8 periods. The func bench also prints the CPU time and accepted time points per oscillator period from ngspice's own statistics. THD is fitted by least squares to 1/T of each period placed at its midpoint (cierzo/measure.py), and thd_core fits the core's output current into a held vc the same way. The startup bench counts from the end of a 10 us supply ramp to the end of the third of three consecutive full periods, each within a factor of 1.5 of a settled run's period, and startup_slow does the same after a 1 ms ramp. Both ramps start at 0.3 V, because at slow_cold ngspice finds no operating point with the supply at 0 V. The offset bench is a DC deck of core, trim DAC and steer cell with vc and the charging output held at the ramp's mean of each corner (0.68 V at typical, 0.71 V at slow_cold and 0.65 V at fast_hot, the mean of the osc bench's ramp bottom and top, 0.582 to 0.785 V, 0.617 to 0.804 V and 0.532 to 0.761 V in `signoff sim signoff/cierzo.toml osc` at each corner in the working tree of f3ee793), so it needs no running oscillator and takes seconds a seed. The level is set once in bench/ramp_mean.spice, which every block bench that holds vc or the charging output includes (gain, core_gain, pm, thd_core, noise, bias_startup, offset); those benches held 0.9 V, above the ramp's top, before commit {COMMIT}. Their `signoff sim` runs at each corner in that commit's working tree read gain, core_gain, pm, thd_core and noise unchanged at the results table's rounding, and bias_startup_10us at typical 77.3 us against the table's 77.8 us. The noise bench takes the charging current's spectrum from .noise, because ngspice devices are silent in transient, and integrates it over the difference of two 16-period windows, 17 periods apart and at the last trial's spacing of 102 periods.
+Every bench feeds the signal inputs as current sources with 100 G in parallel with 0.5 pF, ibias as a 1 nA source under an NMOS cascode, and logic inputs through 1 k with 1 ns edges. The whole-circuit benches (func, thd, startup, startup_slow, power) share bench/whole.spice, which loads fout with a sky130_fd_sc_hd__dfxtp_1, holds steer at vc and trim at 0 (the calibration logic's reset state), and brings the 1 nA reference up with the supply. Each function point is its own transient from its own operating point, and its shift is taken over the last 8 periods. The func bench also prints the CPU time and accepted time points per oscillator period from ngspice's own statistics. THD is fitted by least squares to 1/T of each period placed at its midpoint (cierzo/measure.py), and thd_core fits the core's output current into a held vc the same way. The startup bench counts from the end of a 10 us supply ramp to the end of the third of three consecutive full periods, each within a factor of 1.5 of a settled run's period, and startup_slow does the same after a 1 ms ramp. Both ramps start at 0.3 V, because at slow_cold ngspice finds no operating point with the supply at 0 V. The offset bench is a DC deck of core, trim DAC and steer cell with vc and the charging output held at the ramp's mean of each corner (0.68 V at typical, 0.71 V at slow_cold and 0.65 V at fast_hot, the mean of the osc bench's ramp bottom and top, 0.582 to 0.785 V, 0.617 to 0.804 V and 0.532 to 0.761 V in `signoff sim signoff/cierzo.toml osc` at each corner in the working tree of f3ee793), so it needs no running oscillator and takes seconds a seed. The level is set once in bench/ramp_mean.spice, which every block bench that holds vc or the charging output includes (gain, core_gain, pm, thd_core, noise, bias_startup, offset); those benches held 0.9 V, above the ramp's top, before commit 7146019. Their `signoff sim` runs at each corner in that commit's working tree read gain, core_gain, pm, thd_core and noise unchanged at the results table's rounding, and bias_startup_10us at typical 77.3 us against the table's 77.8 us. The noise bench takes the charging current's spectrum from .noise, because ngspice devices are silent in transient, and integrates it over the difference of two 16-period windows, 17 periods apart and at the last trial's spacing of 102 periods.
 
 Every simulation runs with chgtol = 1e-17 C and abstol = 1e-15 A, because the default charge tolerance exceeds the charge on the oscillator's small nodes, and with gear integration, because trapezoidal integration stopped the slow_cold transients (failure notes "Oscillator output wrong under the simulator's default step control" and "Whole-circuit transients stopping at slow_cold").
