@@ -92,7 +92,7 @@ The planted faults are caught: the k mirror drawn with two units (tests/faults/k
 
 ## Simulation cost
 
-The whole circuit takes 3.3 s of CPU and 499 accepted time points per oscillator period at typical (func bench, cpu_per_period_s and points_per_period, same run), against the plan's 1.5 s and 250. The binary-weighted trim DAC took the first cut's 6.3 s down, and the rest is the first-cut oscillator and the start-up ringing. In the clean-clone CI run of the same commit (510a291, `HOME` empty, .ci/run exit 0, cierzo.toml SIGNOFF OPEN and core.toml SIGNOFF PASS) the func bench read 3.7 s and 499 points a period with all eight cores busy, and the whole of CI took 59.7 minutes (3582 s) on 8 cores, inside the 120-minute limit but over the 30-minute aim. The longest items were the 60 whole-circuit offset runs, the start-up benches (startup_slow at fast_hot reaches signoff's 30-minute limit) and the fault's three function runs after them. The constant-charge oscillator candidate, which is not in the design, took 1.59 s and 351 points a period in the func bench at typical (signoff sim, this landing). Its second version took 3.3 s and 450 points a period at typical (signoff sim in a scratch worktree, not in the design). The clean-clone CI run of commit 35d7362 (`HOME` empty, .ci/run exit 0, cierzo.toml SIGNOFF OPEN and core.toml SIGNOFF PASS) took 55.4 minutes (3321 s) on 8 cores. The offset bench is now a DC deck of a few seconds a seed. The clean-clone CI run of commit a28834e (`HOME` empty, .ci/run exit 0, 70 pytest tests passed, cierzo.toml SIGNOFF OPEN with offset_raw met in all 60 runs, core.toml SIGNOFF PASS) took 55.5 minutes (3327 s) on 8 cores: the spec check of cierzo.toml 2827 s and its fault 460 s. The wall time barely moved. The spec check runs its benches side by side, so its length follows its longest single runs rather than their sum, and startup_slow at fast_hot alone runs to signoff's 30-minute limit (its pending row); the times of the single runs were not read.
+The whole circuit takes 3.3 s of CPU and 499 accepted time points per oscillator period at typical (func bench, cpu_per_period_s and points_per_period, same run), against the plan's 1.5 s and 250. The binary-weighted trim DAC took the first cut's 6.3 s down, and the rest is the first-cut oscillator and the start-up ringing. In the clean-clone CI run of the same commit (510a291, `HOME` empty, .ci/run exit 0, cierzo.toml SIGNOFF OPEN and core.toml SIGNOFF PASS) the func bench read 3.7 s and 499 points a period with all eight cores busy, and the whole of CI took 59.7 minutes (3582 s) on 8 cores, inside the 120-minute limit but over the 30-minute aim. The longest items were the 60 whole-circuit offset runs, the start-up benches (startup_slow at fast_hot reaches signoff's 30-minute limit) and the fault's three function runs after them. The constant-charge oscillator candidate, which is not in the design, took 1.59 s and 351 points a period in the func bench at typical (signoff sim, this landing). Its second version took 3.3 s and 450 points a period at typical (signoff sim in a scratch worktree, not in the design). The clean-clone CI run of commit 35d7362 (`HOME` empty, .ci/run exit 0, cierzo.toml SIGNOFF OPEN and core.toml SIGNOFF PASS) took 55.4 minutes (3321 s) on 8 cores. The offset bench is now a DC deck of a few seconds a seed. The clean-clone CI run of commit a28834e (`HOME` empty, .ci/run exit 0, 70 pytest tests passed, cierzo.toml SIGNOFF OPEN with offset_raw met in all 60 runs, core.toml SIGNOFF PASS) took 55.5 minutes (3327 s) on 8 cores: the spec check of cierzo.toml 2827 s and its fault 460 s. The wall time barely moved. The spec check runs its benches side by side, so its length follows its longest single runs rather than their sum, and startup_slow at fast_hot alone runs to signoff's 30-minute limit (its pending row); the times of the single runs were not read. The clean-clone CI run of commit f9cf223, with the block benches at the ramp's mean (`HOME` empty, .ci/run exit 0, 70 pytest tests passed, cierzo.toml SIGNOFF OPEN with every failure on signoff/pending and offset_raw met in all 60 runs, core.toml SIGNOFF PASS), took 54.6 minutes (3275 s) on 8 cores: the spec check 2771 s and its fault 468 s.
 
 ## Use
 
