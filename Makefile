@@ -2,7 +2,7 @@ PYTHON ?= python3
 DRAWN := bias amp splitter
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup gmid layout layout-png demo test pytest signoff pending crossings clean
+.PHONY: setup gmid layout layout-png demo test pytest signoff pending crossings datasheet cosim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -21,6 +21,18 @@ demo: setup layout
 
 crossings: setup
 	$(PYTHON) -m cierzo.crossings
+
+# plots and results table from a whole signoff run (RUN) and the d_cosim calibration
+RUN ?= build/signoff/cierzo
+RUN_NAME ?= the signoff run in $(RUN)
+datasheet: setup layout-png
+	$(PYTHON) -m cierzo.datasheet --run $(RUN) --run-name "$(RUN_NAME)"
+
+# one calibration of the RTL against the whole circuit through d_cosim, typical, outside CI
+cosim: setup layout
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/cal bench/cosim.sv rtl/cal.sv
+	signoff sim bench/cosim.toml cosim --corner typical
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -21,7 +21,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - The steered node (amp and DAC drains) rides the ramp only when connected to vc, so equal counts leave 20 nA x dC/C, 1 to 2 nA, beyond the trim range.
      - high
      - Separate sourced and sunk outputs (outp, outn) held at fixed voltages by cascode switch pairs, so vc sees the same drains in both states.
-     - steer_cap row of the project's configuration (steer bench, every corner, at 4.75 nA sourced and 0.25 nA sunk). The offset bench reads the DC current into vc with steer at vc, and the count-based offset in both steer states returns with the oscillator's redesign. The difference at the calibration's own operating point, and the model's use of the measured capacitances, are not built yet and are on the pending list.
+     - steer_cap row of the project's configuration (steer bench, every corner, at 4.75 nA sourced and 0.25 nA sunk). The offset bench reads the DC current into vc with steer at vc, and the count-based offset in both steer states returns with the oscillator's redesign. The model bench measures the capacitance at vc in each steer state at the calibration's own operating point (inputs at zero, code 0, vc at the ramp's mean) and carries the difference into the period of every vc window, so offset_cal includes it.
    * - DR3
      - A 1 G source model takes 0.4 to 0.9 nA from each input near vref, so the function rows err by 13 to 30 % while the gain bench cancels it.
      - high
@@ -36,17 +36,17 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - Mirrors sized for matching put several pF on the 1 nA gate: 5 ms to start, and a reference window taken while the bias settles is off by 0.84 to 1.5 nA.
      - high
      - A start-up circuit in bias, at most 1 pF on each 1 nA gate node, and a wait of 1500 clocks in the calibration logic before the reference window.
-     - startup row, open at slow_cold where the supply ramp does not converge. The startup bench also prints the frequency error of a 16-period window 150 us after the ramp against a settled run, 3.7 % at typical and 2.5 % at fast_hot, which stands on the pending list. The wait in the logic is not built yet.
+     - startup row, open at slow_cold where the supply ramp does not converge. The startup bench also prints the frequency error of a 16-period window 150 us after the ramp against a settled run, 3.7 % at typical and 2.5 % at fast_hot, which stands on the pending list. The calibration logic waits 1500 clocks after reset release (logic bench, which checks the wait against each case's edge log).
    * - DR6
      - Holding each function point 100 us leaves 20 pA branches unsettled, and two signs come out wrong.
      - high
      - Each of the five points is its own transient from its own operating point, and the shift is taken over the last 8 periods.
-     - function_tt and function. The carrier step response for the datasheet is not run yet.
+     - function_tt and function. The carrier's step response is in the datasheet (step bench, extracted core).
    * - DR7
      - A truncating search leaves up to 1 LSB, and the offset budget sums to 0.12 to 0.14 nA against 0.1 nA.
      - medium
      - A trial keeps its bit while N_trial <= N_ref + N_ref/800, both clock edges are counted, and the model draws a random clock phase for each window.
-     - Not built yet: offset_cal on the model, and the logic bench against a reference search by the same rule.
+     - offset_cal on the model (20 seeds a corner, a random clock phase and a window-noise draw for each window); logic_bench, which compares the RTL's code in every window and its final code with a reference search by the same rule on the same edges, including offsets on and near each half-LSB threshold.
    * - DR8
      - Resetting vc to vss takes the sink branch at (+6, -6) out of saturation, so the shift reads -20.3 % and the second harmonic rises.
      - medium
@@ -55,13 +55,13 @@ The plan was reviewed before design work by readers who had no part in it, and a
    * - DR9
      - A swapped trim sign or steer polarity passes every check that follows the logic's own convention, and an undefined reset state makes the whole-circuit benches ambiguous.
      - medium
-     - The logic's reset state is steer at vc and trim 0, which every whole-circuit bench applies. The model will take the DAC's sign and levels from transistors.
-     - Not built yet: offset_cal on the model, and the recorded d_cosim calibration at typical.
+     - The logic's reset state is steer at vc and trim 0, which every whole-circuit bench applies. The model takes the DAC's sign and its 63 levels from a DC sweep of the transistor DAC in the core's circuit and runs the logic's rule on them.
+     - offset_cal on the model, which diverges if the measured sign disagrees with the rule's convention; the d_cosim calibration of the RTL against the transistor circuit at typical, recorded in the datasheet.
    * - R2.1
      - The 20 nA charging current is a 20-fold copy of a 1 nA diode, so that diode's noise is copied too. Two 16-period windows then differ by about 0.025 nA rms, 0.075 nA at 3 sigma against the 0.028 nA allowed, and the offset budget sums to 0.129 nA against 0.1 nA. A model with independent period jitter does not show it.
      - high
-     - The noise bench takes the charging branch's current noise from .noise and integrates it over the difference of two windows 17 periods apart, with flicker noise included. The first bias read 0.054 nA at 3 sigma at typical, so the case holds. The fix (a gate filter of at least 10 ms on the charging mirror, bypassed while the bias settles, and output devices large enough for their own flicker noise) is on the pending list until the row is met. The model will take its window noise from the same spectrum.
-     - window_noise row of the project's configuration (noise bench, every corner). The model's use of the spectrum is not built yet.
+     - The noise bench takes the charging branch's current noise from .noise and integrates it over the difference of two windows 17 periods apart, with flicker noise included. The first bias read 0.054 nA at 3 sigma at typical, so the case holds. The fix (a gate filter of at least 10 ms on the charging mirror, bypassed while the bias settles, and output devices large enough for their own flicker noise) is on the pending list until the row is met. The model takes its window noise from the same spectrum, at the real spacing of each trial from the reference.
+     - window_noise row of the project's configuration (noise bench, every corner); offset_cal on the model, which draws each window's error from the spectrum (an estimate).
 
 Review of the first circuit
 ---------------------------
@@ -101,7 +101,7 @@ The first whole circuit was read as netlists and run as waveforms at typical: th
      - The window-noise row compared windows 17 periods apart, while the last trial of the search comes about 1 ms after its reference, where flicker noise weighs more.
      - medium
      - The noise bench prints the difference at the last trial's spacing too, as row window_noise_last, and the offset budget below is taken from measured parts.
-     - window_noise and window_noise_last rows; offset_cal on the model when it is built.
+     - window_noise and window_noise_last rows; offset_cal on the model.
    * - RV6
      - The function row at slow_cold read 11.6 % against 15 %, mostly from a 7.7 % fixed time.
      - low
@@ -226,7 +226,7 @@ The constant-charge candidate (the "Oscillator redesign" document) was reviewed 
      - With i_cmp absent the latch stays set and vc rests at vdd, at 0.4 nA; with no charging current the cell idles at 0.05 V.
      - low
      - Defined states, kept. The calibration logic reports err when fout stops.
-     - cal's err output, once built.
+     - cal's err output: the logic bench stops the oscillator from reset and in the middle of a search, and checks err within 4096 clocks, done low, trim 0 and steer at vc.
 
 Offset budget
 -------------
