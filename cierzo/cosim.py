@@ -89,8 +89,11 @@ def figures(folder, vdd):
     result["residual_na"] = mean_between(time, current, time[-1] - HOLD_AVERAGE, time[-1])
 
     edges = measure.edges(time, waves["fout"], 0.3 * vdd, 0.7 * vdd)
+    # steer rises once at the start too, as the bridge leaves its undefined state
     dump = np.nonzero(np.diff(steer) < 0)[0]
     back = np.nonzero(np.diff(steer) > 0)[0]
+    if dump.size:
+        back = back[back > dump[0]]
     if dump.size and back.size:
         result["period_reference_us"] = mean_period(edges, time[dump[0] + 1], time[back[0] + 1]) * 1e6
     result["period_final_us"] = mean_period(edges, done, time[-1]) * 1e6

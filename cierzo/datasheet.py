@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from collections import defaultdict
 
 import numpy as np
@@ -36,6 +37,7 @@ SOURCES = {
     "thd_8na": "whole circuit, extracted core",
     "offset_raw": "DC, extracted core, schematic DAC and steer",
     "offset_cal": "model, parameters from extracted core and schematic blocks",
+    "startup_slow": "whole circuit, extracted core (project row)",
     "cal_time": "model, parameters from extracted core and schematic blocks",
     "model_gain": "model against extracted core",
     "jitter": "model, estimate from .noise",
@@ -48,6 +50,19 @@ SOURCES = {
     "flow_setup": "routed netlist, OpenROAD",
     "flow_hold": "routed netlist, OpenROAD",
     "flow_route": "routed netlist, OpenROAD",
+    "thd_core": "extracted core (project row)",
+    "bias_startup_10us": "extracted core (project row)",
+    "bias_startup_1ms": "extracted core (project row)",
+    "window_noise": "extracted bias, estimate from .noise (project row)",
+    "window_noise_last": "extracted bias, estimate from .noise (project row)",
+    "osc_period": "osc bench, schematic (project row)",
+    "osc_fixed_time": "osc bench, schematic (project row)",
+    "osc_slow_edges": "osc bench, schematic (project row)",
+    "osc_ramp_bottom": "osc bench, schematic (project row)",
+    "steer_cap": "steer bench, schematic (project row)",
+    "dac_sign": "dac bench, schematic (project row)",
+    "dac_carry_step": "dac bench, schematic, 20 seeds (project row)",
+    "dac_settling": "dac bench, schematic (project row)",
 }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -75,11 +90,12 @@ def bench_runs(run_folder, bench):
         raise DatasheetError(f"no runs of {bench} under {run_folder}")
     runs = {}
     for name in sorted(os.listdir(folder)):
-        for log in ("run.log", "command.log"):
-            path = os.path.join(folder, name, log)
-            if os.path.exists(path):
-                runs[name] = printed_figures(path)
-                break
+        logs = [os.path.join(folder, name, log) for log in ("run.log", "post.log", "command.log")]
+        logs = [path for path in logs if os.path.exists(path)]
+        if logs:
+            runs[name] = {}
+            for path in logs:
+                runs[name].update(printed_figures(path))
     if not runs:
         raise DatasheetError(f"no logs of {bench} under {folder}")
     return runs
@@ -193,7 +209,7 @@ def plot_offset(run_folder, out):
         axes.plot(index + 0.2 + jitter, after, "s", ms=3, color="C1", label="after, magnitude" if index == 0 else None)
     axes.axhline(0.1, color="k", lw=0.8, ls="--")
     axes.set_xticks(range(len(CORNERS)), CORNERS)
-    axes.set_ylabel("offset (nA), 20 seeds")
+    axes.set_ylabel("offset (nA), seeds whose run ended")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     save(figure, os.path.join(out, "datasheet_offset.png"))
@@ -220,30 +236,62 @@ def plot_cosim(cosim_folder, out):
 def read_values(run_folder):
     path = os.path.join(run_folder, "spec", "values.csv")
     table = defaultdict(lambda: defaultdict(list))
+    units = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = re.match(r"[a-z_]+", record["where"]).group(0)
             table[record["row"]][corner].append(float(record["value"]))
+            units[record["row"]] = record["unit"]
     if not table:
         raise DatasheetError(f"{path} holds no values")
-    return table
+    return table, units
+
+
+def locked_rows(files=("signoff/cierzo.limits.toml", CONFIG)):
+    """The rows of the specification and the project's own, by name."""
+    rows = {}
+    for path in files:
+        with open(path, "rb") as handle:
+            rows.update({row["name"]: row for row in tomllib.load(handle).get("spec", [])})
+    return rows
 
 
 def format_value(values):
-    if len(values) == 1:
-        return f"{values[0]:.4g}"
-    return f"{min(values):.4g} to {max(values):.4g}"
+    low, high = f"{min(values):.4g}", f"{max(values):.4g}"
+    return low if low == high else f"{low} to {high}"
+
+
+def measured_samples(run_folder, bench, figure, corner):
+    """A row that signoff left unmeasured: the runs of its bench that printed the figure."""
+    runs = bench_runs(run_folder, bench)
+    names = [where for where in runs if where.startswith(corner + "_sample_")]
+    values = [runs[where][figure] for where in names if figure in runs[where]]
+    if not values:
+        return "not measured"
+    return f"{format_value(values)} ({len(values)} of {len(names)} seeds ran)"
 
 
 def results_table(run_folder, run_name):
-    table = read_values(run_folder)
+    table, units = read_values(run_folder)
+    locked = locked_rows()
     lines = [TABLE_BEGIN, "",
-             f"Values from {run_name}; a range spans the mismatch seeds.", "",
-             "| Row | Typical | slow_cold | fast_hot | Source |",
-             "|---|---|---|---|---|"]
-    for row in sorted(table, key=lambda name: (name not in SOURCES, name)):
-        cells = [format_value(table[row][corner]) if table[row].get(corner) else "" for corner in CORNERS]
-        lines.append(f"| {row} | " + " | ".join(cells) + f" | {SOURCES.get(row, 'project row')} |")
+             f"Values from {run_name}; a range spans the mismatch seeds, and for a row judged at 3 sigma it is the mean less and plus 3 sigma.", "",
+             "| Row | Unit | Typical | slow_cold | fast_hot | Source |",
+             "|---|---|---|---|---|---|"]
+    specification = locked_rows(("signoff/cierzo.limits.toml",))
+    for row in sorted(set(table) | set(locked), key=lambda name: (name not in specification, name)):
+        unit = units.get(row) or locked.get(row, {}).get("unit", "")
+        cells = []
+        for corner in CORNERS:
+            if table[row].get(corner):
+                cells.append(format_value(table[row][corner]))
+            elif row in locked and corner in locked[row].get("corners", CORNERS):
+                bench, figure = locked[row]["figure"].split(".")
+                cells.append(measured_samples(run_folder, bench, figure, corner)
+                             if locked[row].get("samples") else "not measured")
+            else:
+                cells.append("")
+        lines.append(f"| {row} | {unit} | " + " | ".join(cells) + f" | {SOURCES[row]} |")
     lines += ["", TABLE_END]
     return "\n".join(lines)
 
