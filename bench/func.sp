@@ -8,33 +8,33 @@ ii2 0 iin2 {i2}
 vsteer steer_drive 0 {vdd}
 
 .control
-save v(fout)
+save v(fout) v(xip.xosc.pulse)
 tran 100n 250u
 rusage trantime accept >> cost.txt
-wrdata fout_00.dat v(fout)
+wrdata fout_00.dat v(fout) v(xip.xosc.pulse)
 alterparam i1=6n
 alterparam i2=6n
 reset
 tran 100n 250u
 rusage trantime accept >> cost.txt
-wrdata fout_pp.dat v(fout)
+wrdata fout_pp.dat v(fout) v(xip.xosc.pulse)
 alterparam i1=6n
 alterparam i2=-6n
 reset
 tran 100n 250u
 rusage trantime accept >> cost.txt
-wrdata fout_pm.dat v(fout)
+wrdata fout_pm.dat v(fout) v(xip.xosc.pulse)
 alterparam i1=-6n
 alterparam i2=6n
 reset
 tran 100n 250u
 rusage trantime accept >> cost.txt
-wrdata fout_mp.dat v(fout)
+wrdata fout_mp.dat v(fout) v(xip.xosc.pulse)
 alterparam i1=-6n
 alterparam i2=-6n
 reset
 tran 100n 250u
 rusage trantime accept >> cost.txt
-wrdata fout_mm.dat v(fout)
+wrdata fout_mm.dat v(fout) v(xip.xosc.pulse)
 .endc
 .end

@@ -9,12 +9,12 @@ ii2 0 iin2 0
 vsteer steer_drive 0 pwl(0 {0.3+(vdd-0.3)*ramp_from} 10u {vdd})
 
 .control
-save v(fout)
+save v(fout) v(xip.xosc.pulse)
 tran 100n 400u
-wrdata fout_ramp.dat v(fout)
+wrdata fout_ramp.dat v(fout) v(xip.xosc.pulse)
 alterparam ramp_from=1
 reset
 tran 100n 250u
-wrdata fout_settled.dat v(fout)
+wrdata fout_settled.dat v(fout) v(xip.xosc.pulse)
 .endc
 .end

@@ -8,8 +8,8 @@ ii2 0 iin2 0
 vsteer steer_drive 0 pwl(0 0.3 1m {vdd})
 
 .control
-save v(fout)
+save v(fout) v(xip.xosc.pulse)
 tran 100n 1.25m
-wrdata fout_ramp.dat v(fout)
+wrdata fout_ramp.dat v(fout) v(xip.xosc.pulse)
 .endc
 .end

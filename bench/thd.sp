@@ -13,9 +13,9 @@ vsteer steer_drive 0 {vdd}
 .ic v(xip.vc)=0.3
 
 .control
-save v(fout)
+save v(fout) v(xip.xosc.pulse)
 * the fit takes two whole cycles after the first, and the first edge comes up to 30 us in
 tran 100n 3.05m
-wrdata fout_thd.dat v(fout)
+wrdata fout_thd.dat v(fout) v(xip.xosc.pulse)
 .endc
 .end

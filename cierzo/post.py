@@ -22,9 +22,42 @@ FULL_PERIOD_FACTOR = 1.5
 LAST_TRIAL = 6
 
 
-def fout_edges(folder, name, vdd):
-    time, value = measure.load_wrdata(os.path.join(folder, name))
-    return measure.edges(time, value, 0.3 * vdd, 0.7 * vdd)
+# the first periods after an operating point or a ramp belong to the start, not to a figure
+CHECK_START = 20e-6
+
+
+def fout_and_pulses(folder, name, vdd):
+    """fout edges and the rising edges of the reset pulse, from a record of both."""
+    path = os.path.join(folder, name)
+    time, fout = measure.load_wrdata(path, 1)
+    pulse_time, pulse = measure.load_wrdata(path, 2)
+    edges = measure.edges(time, fout, 0.3 * vdd, 0.7 * vdd)
+    pulses = measure.edges(pulse_time, pulse, 0.3 * vdd, 0.7 * vdd, which="rising")
+    return edges, pulses
+
+
+def check_edges(edges, pulses, start, record):
+    """Fail unless fout makes exactly one edge for each reset pulse after start.
+
+    The span runs from the first to the last pulse after start, and each pulse
+    owns the fout edges up to the next one.
+    """
+    inside = pulses[pulses >= start]
+    if inside.size < 2:
+        raise measure.MeasurementError(
+            f"{record}: {inside.size} reset pulses after {start * 1e6:.1f} us, so fout edges can't be checked")
+    count = int(np.count_nonzero((edges >= inside[0]) & (edges < inside[-1])))
+    if count != inside.size - 1:
+        raise measure.MeasurementError(
+            f"{record}: fout made {count} edges for {inside.size - 1} reset pulses between "
+            f"{inside[0] * 1e6:.2f} and {inside[-1] * 1e6:.2f} us")
+
+
+def fout_edges(folder, name, vdd, start=CHECK_START):
+    """fout edges, once fout has been checked against the reset pulses after start."""
+    edges, pulses = fout_and_pulses(folder, name, vdd)
+    check_edges(edges, pulses, start, name)
+    return edges
 
 
 def shift_error_pct(shifts):
@@ -80,7 +113,7 @@ def func(folder, vdd):
 
 
 def thd(folder, vdd):
-    edges = fout_edges(folder, "fout_thd.dat", vdd)
+    edges = fout_edges(folder, "fout_thd.dat", vdd, start=1.0 / CARRIER_HZ)
     return {"thd_db": measure.thd_db(edges, CARRIER_HZ)}
 
 
@@ -97,18 +130,23 @@ def window(edges, start, count=WINDOW_PERIODS):
     return later[count] - later[0]
 
 
-def full_periods_end(edges, settled_period, count=3):
-    """End of the first run of count full periods, each within a factor of the settled one."""
+def full_periods(edges, settled_period, count=3):
+    """Start and end of the first run of count full periods, each within a factor of the settled one."""
     periods = np.diff(edges)
     full = (periods >= settled_period / FULL_PERIOD_FACTOR) & (periods <= settled_period * FULL_PERIOD_FACTOR)
     for start in range(full.size - count + 1):
         if full[start:start + count].all():
-            return edges[start + count]
+            return edges[start], edges[start + count]
     raise measure.MeasurementError(f"no {count} full periods in a row")
 
 
+def full_periods_end(edges, settled_period, count=3):
+    return full_periods(edges, settled_period, count)[1]
+
+
 def startup(folder, vdd):
-    edges = fout_edges(folder, "fout_ramp.dat", vdd)
+    """Start-up after the 10 us ramp; fout is checked against the pulses from the first full period on."""
+    edges, pulses = fout_and_pulses(folder, "fout_ramp.dat", vdd)
     settled = fout_edges(folder, "fout_settled.dat", vdd)
     settled_period = measure.mean_period(settled, SHIFT_PERIODS)
     after = edges[edges > RAMP_END]
@@ -117,8 +155,10 @@ def startup(folder, vdd):
     early = window(edges, RAMP_END + 150e-6)
     reference = window(settled, settled[2])
     short = np.diff(edges) < settled_period / FULL_PERIOD_FACTOR
+    first, last = full_periods(after, settled_period)
+    check_edges(edges, pulses, first, "fout_ramp.dat")
     return {
-        "t_run_us": (full_periods_end(after, settled_period) - RAMP_END) * 1e6,
+        "t_run_us": (last - RAMP_END) * 1e6,
         "short_cycles": float(np.count_nonzero(short)),
         "window_err_pct": (early / reference - 1.0) * 100.0,
     }
@@ -126,12 +166,14 @@ def startup(folder, vdd):
 
 def startup_slow(folder, vdd):
     """Start-up after a slow supply ramp, against the same record's own last periods."""
-    edges = fout_edges(folder, "fout_ramp.dat", vdd)
+    edges, pulses = fout_and_pulses(folder, "fout_ramp.dat", vdd)
     after = edges[edges > SLOW_RAMP_END]
     if after.size < SHIFT_PERIODS + 1:
         raise measure.MeasurementError("too few periods after the supply ramp")
     settled_period = measure.mean_period(after, SHIFT_PERIODS)
-    return {"t_run_us": (full_periods_end(after, settled_period) - SLOW_RAMP_END) * 1e6}
+    first, last = full_periods(after, settled_period)
+    check_edges(edges, pulses, first, "fout_ramp.dat")
+    return {"t_run_us": (last - SLOW_RAMP_END) * 1e6}
 
 
 def noise(folder, vdd):

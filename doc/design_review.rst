@@ -127,6 +127,61 @@ The second landing was read as netlists, and the DC current of core, trim DAC an
      - high
      - The offset bench is a DC deck of core, trim DAC at code 0 and steer cell, with vc held at the ramp's mean of each corner and both inputs at zero. It also prints the feedthrough of 6 nA on each input alone. The calibration's own view from counts returns once the oscillator runs at every seed.
      - offset_raw row (offset bench, 20 seeds at each corner, extracted core).
+   * - RV8
+     - The first-cut oscillator at typical, seed 1, from its operating point rested with vc at 1.80 V, trip 0.51 V, sense 0.52 V, done 0.62 V, rearm 0.77 V, delay 1.39 V and pulse at 0 V, and fout never moved. From a 10 us supply ramp the same seeds did not reach 20 us of simulated time in 6 minutes, because the cell rang at tens of MHz during the ramp. Four candidates were left out, and every one of their failures came from a whole-circuit operating point (no solution at slow_cold, a stored node half high, false toggles).
+     - high
+     - The third constant-charge candidate (the "Oscillator redesign" document) follows the plan's rules: a constant-charge reset, a bias-good signal that a supply-slope detector holds off during the ramp, and starved regenerative stages ahead of static logic. It runs from power-up at the three corners with one fout edge per reset pulse, but it is not taken in, because it costs 650 to 800 time points a period, draws 323 nA in the osc bench at fast_hot and has no operating point at any corner (oscillator review CC3-1 to CC3-9). The first cut stays in ip/osc.spice.
+     - Not yet covered. The stuck-state bench waits for an oscillator with an operating point at every corner and a lower cost (stuck_state and oscillator_redesign on the pending list).
+   * - RV9
+     - The product at (+6 nA)·(+6 nA) spreads from 3.3 to 7.0 nA over 20 seeds (DC, extracted core), and the gain over 10 seeds at typical reads a sigma of 21 % extracted and 13 % on the schematic, against the plan's 2 %. With the k copies at eight times their area the schematic spread moved only from 12.9 to 12.6 %.
+     - medium
+     - The spread was traced by mismatch on one device group at a time (the "Gain spread" document). The bias chain from the 1 nA reference to Io gives about 73 % of the variance, Go's input devices 12 % and the k copies 3 %. The extracted and schematic spreads differ by sampling only, because extraction numbers the devices in layout order and each seed then draws other offsets, and over 100 seeds they read 18.0 and 15.4 %. No sizing fits both the gate-line settling and the in1 capacitance budgets, so the sizes stand.
+     - gain_sigma row (gain bench, 20 seeds at typical, extracted core), on the pending list.
+   * - RV10
+     - CI took 55 to 60 minutes on 8 cores against the specification's 30-minute aim, and the whole circuit took 3.3 s of CPU an oscillator period against the plan's 1.5 s.
+     - medium
+     - Not yet fixed. The third constant-charge candidate took 650 to 800 time points a period against the first cut's 499, so it would lengthen CI rather than shorten it.
+     - CI wall time and the CPU per period in the README, from the clean-clone CI run.
+
+Review of the plan's changes
+----------------------------
+
+The changed plan (the oscillator's rules, the offset before trim and the verification rows) was read against the specification by a reviewer with no part in the changes, who worked the cases below by reading. The plan carries each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR1
+     - A ban on every keeper in favour of standard cells brings back the false toggles on record, where a flip-flop and a NOR latch flipped within one 2 ns step at slow_cold and 2 of 21 pulses gave no fout edge (a shift error of 199 %).
+     - high
+     - A keeper may stay behind a regenerative stage and is never all that holds a state. Every whole-circuit post script fails when the count of fout edges differs from the count of reset pulses.
+     - The post scripts of func, thd, startup and startup_slow fail when the counts differ (tests/test_post.py). The stuck-state bench is not yet in CI (stuck_state on the pending list).
+   * - PR2
+     - Figure benches that start from power-up drop the only test that ever found a stuck state, because all three on record came from whole-circuit operating points, one of them between the rails, which forcing nodes to a rail cannot reach.
+     - high
+     - A stuck-state bench starts the whole circuit from its operating point and from each stored oscillator node at mid-rail and at each rail, kicks each deciding node with 10 aC and dips the supply to 1.0 V for 10 us. fout must resume after each.
+     - Not yet covered (stuck_state on the pending list). The third candidate's review ran forced starts by hand (oscillator review CC3-1 and CC3-2).
+   * - PR3
+     - A count-based offset from windows taken 150 us after the ramp measures the bias settling, because such a window runs 4.0, 6.5 and 34 % fast at typical, slow_cold and fast_hot, which reads as 0.8 to 6.8 nA of offset.
+     - high
+     - Windows in the order dump, vc, vc, dump, started once the bias has settled. The error of a window at 150 us is a figure of its own, because the calibration takes its reference there.
+     - Not yet covered (offset_counts and offset_settling on the pending list).
+   * - PR4
+     - Agreement within 0.05 nA at code 0 cannot catch a stuck steer or a factor of 2 in the count path, because the DC offsets are themselves under 0.052 nA.
+     - high
+     - The count pairs are also taken at trim codes +16 and -16 (about ±0.8 nA) and compared with the DC figure at the same code.
+     - Not yet covered (offset_counts on the pending list).
+   * - PR5
+     - The stuck-state bench at 20 seeds and three corners with a separate start for each case would cost about 27 minutes on 8 cores at 0.44 s of CPU per us.
+     - medium
+     - Every start of a seed in one transient, at 20 seeds at typical and 3 at each other corner.
+     - Not yet covered. CI wall time stands in the README, and the stuck-state bench is not yet in CI.
 
 Oscillator review
 -----------------

@@ -7,10 +7,22 @@ from tests import trains
 VDD = 1.8
 
 
+def pulse_waveform(time, pulses, width=50e-9):
+    """Reset pulses of the given width, each ending where fout toggles."""
+    value = np.zeros_like(time)
+    for at in pulses:
+        value[(time >= at - width) & (time < at)] = VDD
+    return value
+
+
+def write_record(folder, name, edges, pulses=None, step=5e-9):
+    time, value = trains.toggle_waveform(edges, vdd=VDD, step=step)
+    pulses = edges[1:] if pulses is None else pulses
+    np.savetxt(folder / name, np.column_stack([time, value, time, pulse_waveform(time, pulses)]))
+
+
 def write_train(folder, name, mean, duration=300e-6, start=0.0):
-    edges = trains.edge_times(duration=duration, mean=mean, amplitude=0.0) + start
-    time, value = trains.toggle_waveform(edges, vdd=VDD, step=5e-9)
-    np.savetxt(folder / name, np.column_stack([time, value]))
+    write_record(folder, name, trains.edge_times(duration=duration, mean=mean, amplitude=0.0) + start)
 
 
 def write_func(folder, product):
@@ -73,8 +85,7 @@ def test_startup_counts_from_the_ramp_end(tmp_path):
 def test_startup_skips_a_burst_of_glitches(tmp_path):
     burst = np.arange(6e-6, 15e-6, 11e-9)
     ramps = trains.edge_times(duration=300e-6, mean=20e-9, amplitude=0.0) + 40e-6
-    time, value = trains.toggle_waveform(np.concatenate([burst, ramps]), vdd=VDD, step=2e-9)
-    np.savetxt(tmp_path / "fout_ramp.dat", np.column_stack([time, value]))
+    write_record(tmp_path, "fout_ramp.dat", np.concatenate([burst, ramps]), pulses=ramps[1:], step=2e-9)
     write_train(tmp_path, "fout_settled.dat", 20e-9)
     figures = post.startup(str(tmp_path), VDD)
     assert figures["t_run_us"] == pytest.approx(30 + 3 * 10, abs=0.1)
@@ -95,10 +106,36 @@ def test_slow_ramp_with_no_periods_after_it_fails(tmp_path):
 
 def test_oscillator_that_never_starts_fails(tmp_path):
     time = np.linspace(0, 300e-6, 1000)
-    np.savetxt(tmp_path / "fout_ramp.dat", np.column_stack([time, np.zeros_like(time)]))
+    np.savetxt(tmp_path / "fout_ramp.dat", np.column_stack([time, np.zeros_like(time), time, np.zeros_like(time)]))
     write_train(tmp_path, "fout_settled.dat", 20e-9)
     with pytest.raises(measure.MeasurementError):
         post.startup(str(tmp_path), VDD)
+
+
+def test_missing_toggle_is_caught(tmp_path):
+    write_func(tmp_path, 0.0)
+    edges = trains.edge_times(duration=300e-6, mean=20e-9, amplitude=0.0)
+    write_record(tmp_path, "fout_pp.dat", np.delete(edges, 15), pulses=edges[1:])
+    with pytest.raises(measure.MeasurementError, match="fout made"):
+        post.func(str(tmp_path), VDD)
+
+
+def test_extra_toggle_is_caught(tmp_path):
+    write_func(tmp_path, 0.0)
+    edges = trains.edge_times(duration=300e-6, mean=20e-9, amplitude=0.0)
+    doubled = np.sort(np.concatenate([edges, edges[[20]] + 1e-6, edges[[20]] + 2e-6]))
+    write_record(tmp_path, "fout_mm.dat", doubled, pulses=edges[1:])
+    with pytest.raises(measure.MeasurementError, match="fout made"):
+        post.func(str(tmp_path), VDD)
+
+
+def test_record_without_pulses_fails(tmp_path):
+    write_func(tmp_path, 0.0)
+    edges = trains.edge_times(duration=300e-6, mean=20e-9, amplitude=0.0)
+    time, value = trains.toggle_waveform(edges, vdd=VDD, step=5e-9)
+    np.savetxt(tmp_path / "fout_00.dat", np.column_stack([time, value]))
+    with pytest.raises(measure.MeasurementError):
+        post.func(str(tmp_path), VDD)
 
 
 def test_missing_waveform_fails(tmp_path):

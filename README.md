@@ -30,7 +30,7 @@ The multiplier is class AB throughout. Three identical sinh transconductors in w
 | splitter | ip/splitter.spice | the sinh cell in feedback with a unity cascode mirror and k = 0.125 mirrors of eight unit devices, giving IA and IB |
 | trim_dac | ip/trim_dac.spice | sign and magnitude, binary-weighted groups of 1, 2, 4, 8 and 16 units of 0.05 nA in a sinking and a sourcing array, cascoded, steered and never switched off |
 | steer | ip/steer.spice | PMOS and NMOS cascode switch pairs that send outp and outn to vc or to a dump node held near the ramp's mean |
-| osc | ip/osc.spice | MIM ramp capacitor, starved comparator with a regenerative stage, fixed-width reset to a held floor, toggle output (first cut; its redesign, a level-reset candidate and two versions of a constant-charge candidate, is recorded in the "Oscillator redesign" document) |
+| osc | ip/osc.spice | MIM ramp capacitor, starved comparator with a regenerative stage, fixed-width reset to a held floor, toggle output (first cut; its redesign, a level-reset candidate and three constant-charge candidates, is recorded in the "Oscillator redesign" document, and the third candidate's netlist is kept in ip/candidates/osc_cc3.spice) |
 | cal | rtl/cal.sv | calibration logic: two-flop synchronisers on fout at both clock edges, a wait of 1500 clocks, a reference window with steer at the dump node, the sign and five magnitude bits by rounding successive approximation, err when fout stops for 4096 clocks |
 | core | ip/core.spice | bias, amp and splitter; the input loop (Go onto in1) and the splitter loop close here |
 | cierzo | ip/cierzo.spice | the whole analog IP |
@@ -95,6 +95,7 @@ The project's own rows:
 | dac_sign | 1 | 1 | 1 | 1 | yes |
 | dac_settling: 10 us after the worst code step | ≤ 0.005 nA | 0.0030 nA | 0.0012 nA | 0.0039 nA | yes |
 | dac_carry_step: 3 sigma over 20 seeds | ≤ 0.02 nA | 0.043 nA | | | no |
+| gain_sigma: sigma of the core gain over 20 seeds (3 sigma within 10 %) | ≤ 0.004166 per nA | 0.0219 per nA | | | no (gain bench, extracted core, signoff sim in the working tree of 7b59a74; the "Gain spread of the core" document) |
 
 The planted faults are caught in the same run: the k mirror drawn with two units (tests/faults/k_mirror_two_units.patch) fails function_tt, the amp wired with IA and IB swapped in the core (tests/faults/amp_bias_swapped.patch) fails model_gain, a trial that keeps its bit up to a whole LSB of overshoot (tests/faults/cal_whole_lsb_overshoot.patch) fails logic_bench, and the guard rings left without their supply contact (tests/faults/ring_contact_missing.patch) fail LVS.
 
@@ -110,18 +111,18 @@ The project needs `signoff`, the sign-off command installed on this machine, alo
 
 | Folder | Contents |
 |---|---|
-| ip/ | one subcircuit a file, plus core.spice and cierzo.spice |
+| ip/ | one subcircuit a file, plus core.spice and cierzo.spice; ip/candidates/ holds the oscillator candidate not taken in |
 | bench/ | ngspice decks, one for each row, and block benches (osc, steer, dac, noise, thd_core, bias_startup, core_gain) |
-| cierzo/ | gm/ID sweeps, period and THD measurement, the benches' post scripts, window noise, the model and its bench, the logic bench, the d_cosim post script, the datasheet's plots, the layout script, crossings |
+| cierzo/ | gm/ID sweeps, period and THD measurement, the benches' post scripts, window noise, the model and its bench, the logic bench, the d_cosim post script, the datasheet's plots, the layout script, crossings, and mismatch_groups (mismatch on one device group at a time) |
 | rtl/ | cal.sv and its Icarus testbenches (cal_tb.sv, cal_reset_tb.sv) |
 | flow/ | the stock OpenROAD flow's configuration for cal.sv on sky130hd, its SDC and run.sh |
 | signoff/ | cierzo.toml (kind models, every locked row), core.toml (kind analog, the drawn core), the locked limits copy, pending, crossings/ |
 | tests/ | pytest; tests/cases/ own inputs, tests/faults/ planted faults |
-| doc/ | datasheet and its plots, design review table and offset budget, the oscillator redesign, design failure notes, layout pictures |
+| doc/ | datasheet and its plots, design review table and offset budget, the oscillator redesign, the gain spread of the core, design failure notes, layout pictures |
 
 ## Benches
 
-Every bench feeds the signal inputs as current sources with 100 G in parallel with 0.5 pF, ibias as a 1 nA source under an NMOS cascode, and logic inputs through 1 k with 1 ns edges. The whole-circuit benches (func, thd, startup, startup_slow, power) share bench/whole.spice, which loads fout with a sky130_fd_sc_hd__dfxtp_1, holds steer at vc and trim at 0 (the calibration logic's reset state), and brings the 1 nA reference up with the supply. Each function point is its own transient from its own operating point, and its shift is taken over the last 8 periods. The func bench also prints the CPU time and accepted time points per oscillator period from ngspice's own statistics. THD is fitted by least squares to 1/T of each period placed at its midpoint (cierzo/measure.py), and thd_core fits the core's output current into a held vc the same way. The startup bench counts from the end of a 10 us supply ramp to the end of the third of three consecutive full periods, each within a factor of 1.5 of a settled run's period, and startup_slow does the same after a 1 ms ramp. Both ramps start at 0.3 V, because at slow_cold ngspice finds no operating point with the supply at 0 V. The offset bench is a DC deck of core, trim DAC and steer cell with vc and the charging output held at the ramp's mean of each corner (0.68 V at typical, 0.71 V at slow_cold and 0.65 V at fast_hot, the mean of the osc bench's ramp bottom and top, 0.582 to 0.785 V, 0.617 to 0.804 V and 0.532 to 0.761 V in `signoff sim signoff/cierzo.toml osc` at each corner in the working tree of f3ee793), so it needs no running oscillator and takes seconds a seed. The level is set once in bench/ramp_mean.spice, which every block bench that holds vc or the charging output includes (gain, core_gain, pm, thd_core, noise, bias_startup, offset); those benches held 0.9 V, above the ramp's top, before commit 7146019. Their `signoff sim` runs at each corner in that commit's working tree read gain, core_gain, pm, thd_core and noise unchanged at the results table's rounding, and bias_startup_10us at typical 77.3 us against 77.8 us before. The noise bench takes the charging current's spectrum from .noise, because ngspice devices are silent in transient, and integrates it over the difference of two 16-period windows, 17 periods apart and at the last trial's spacing of 102 periods.
+Every bench feeds the signal inputs as current sources with 100 G in parallel with 0.5 pF, ibias as a 1 nA source under an NMOS cascode, and logic inputs through 1 k with 1 ns edges. The whole-circuit benches (func, thd, startup, startup_slow, power) share bench/whole.spice, which loads fout with a sky130_fd_sc_hd__dfxtp_1, holds steer at vc and trim at 0 (the calibration logic's reset state), and brings the 1 nA reference up with the supply. Each function point is its own transient from its own operating point, and its shift is taken over the last 8 periods. Every whole-circuit deck writes the oscillator's reset pulse beside fout, and the post scripts of func, thd, startup and startup_slow fail when fout does not make exactly one edge for each reset pulse over the span they measure (from 20 us in func and the startup bench's settled run, from 1 ms in thd, and from the first of the three full periods in startup and startup_slow). The func bench also prints the CPU time and accepted time points per oscillator period from ngspice's own statistics. THD is fitted by least squares to 1/T of each period placed at its midpoint (cierzo/measure.py), and thd_core fits the core's output current into a held vc the same way. The startup bench counts from the end of a 10 us supply ramp to the end of the third of three consecutive full periods, each within a factor of 1.5 of a settled run's period, and startup_slow does the same after a 1 ms ramp. Both ramps start at 0.3 V, because at slow_cold ngspice finds no operating point with the supply at 0 V. The offset bench is a DC deck of core, trim DAC and steer cell with vc and the charging output held at the ramp's mean of each corner (0.68 V at typical, 0.71 V at slow_cold and 0.65 V at fast_hot, the mean of the osc bench's ramp bottom and top, 0.582 to 0.785 V, 0.617 to 0.804 V and 0.532 to 0.761 V in `signoff sim signoff/cierzo.toml osc` at each corner in the working tree of f3ee793), so it needs no running oscillator and takes seconds a seed. The level is set once in bench/ramp_mean.spice, which every block bench that holds vc or the charging output includes (gain, core_gain, pm, thd_core, noise, bias_startup, offset); those benches held 0.9 V, above the ramp's top, before commit 7146019. Their `signoff sim` runs at each corner in that commit's working tree read gain, core_gain, pm, thd_core and noise unchanged at the results table's rounding, and bias_startup_10us at typical 77.3 us against 77.8 us before. The noise bench takes the charging current's spectrum from .noise, because ngspice devices are silent in transient, and integrates it over the difference of two 16-period windows, 17 periods apart and at the last trial's spacing of 102 periods.
 
 The model bench (cierzo/model_bench.py, with the equations in cierzo/model.py) is a command bench that simulates its blocks in one ngspice process at the run's corner and seed. The osc block (schematic) starts from a 10 us supply ramp with its charging current stepped through 23, 20 and 17 nA, and the charge C·ΔV and the fixed time are fitted to the last period at each current, which also gives the ramp's mean. The extracted core with the trim DAC and steer cell drives vc held at that mean, which gives the offset, the current at each of the 63 codes, the core's four-point gain, an Iin1 sweep for the sinh shape, and the vc capacitance in each steer state from an AC point. The bias, amp and splitter blocks alone give k, Io and the amplifier's scale, from which the model's own gain is composed, and the charging current's .noise spectrum. The model then runs the calibration by the logic's rule, with a random clock phase and a window-noise draw for each window, and prints offset_cal_na, cal_time_ms, gain_agreement_pct and jitter_pct. The window noise and the jitter are estimates from .noise. Under a mismatch seed each block instance draws its own mismatch, so the amp and splitter blocks are not the core's own devices, and the gain agreement is judged on the plain runs (its row has no samples).
 
