@@ -297,6 +297,8 @@ Every osc row was met at the three corners. The bench's supply current includes 
 
 In the whole circuit from power-up (scratch decks with the 0.3 V operating point and a 10 us ramp, signoff sim at each corner in the same working tree) good rose 11.4 us after the ramp at typical and 9.3 us after it at fast_hot, once the bias's start-up surge had fallen to a few times the settled current. At slow_cold good was high from 3.05 to 4.53 us during the ramp (review CC3-5) and rose again after it. From the ramp's end on, fout changed exactly once per reset pulse at the three corners. fout made one edge during the ramp, because the toggle has no reset and settles its state as the supply rises. The period was still lengthening 200 us after the ramp (9.6 us at 220 us at slow_cold and fast_hot against 10.1 and 9.85 us in the osc bench), because the whole circuit's charging current settles with a time constant of some 40 us. A 160 us typical run took 212 s of CPU and 18187 time points while eight other simulations shared the machine's eight cores, and each settled period took 650 to 700 time points, against the first cut's 499 and the plan's 250. Most of them fall in the 0.5 us around each pulse, where the trigger chain, the pulse state, the toggle and the kicked bias lines all move.
 
+Power-up copies of the figure benches (0.3 V operating point, 10 us ramp, measurement from 200 us) and a stuck-state deck were run at typical on an earlier version of the candidate, before the timer trigger was split and the comparator's regeneration moved to the first trigger (signoff sim in a scratch tree of 7b59a74 with that version in ip/osc.spice). The func bench read a shift error of 2.80 % (shifts of +22.0, -22.5, -22.1 and +21.9 %) at 5.6 s of CPU and 688 time points a period, the startup bench 70.0 us, and the power bench 372.8 nW against the 360 nW row. The stuck-state deck applied 28 events (the operating point, each stored node forced to each rail and to mid-rail, a 10 aC kick on each deciding node and a dip to 1.0 V) and fout resumed after every one, the slowest after 62.9 us, at 1487 s of CPU for one seed. At slow_cold it found no operating point. A count-based offset run at seed 1 agreed with the held DC current within 0.008 nA at codes 0, +16 and -16, but ngspice printed errors in its DC part, so that run does not count. An earlier version still, with the standard-cell toggle, gave 74 fout edges for 52 pulses, which the edge-count check caught. thd and the other corners were not run with the power-up decks.
+
 Review of the third candidate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -499,4 +501,4 @@ Findings
 Decision
 ~~~~~~~~
 
-The candidate is not taken into ip/osc.spice. It has no operating point with the cell out of reset at any corner (CC3-1), so the stuck-state bench cannot start from one. It costs 650 to 800 time points a period, so the figure benches from power-up would take CI past its 120-minute limit. It draws 323 nA in the osc bench at fast_hot, and its bias-good latch lets the cell run during a 1 ms ramp (CC3-5). The failures met while building it are in the failure notes "Bias-good released during the bias start-up surge", "Standard-cell toggle flipped without a clock", "Starved Schmitt triggers with misplaced thresholds" and "Crowbar current of fast Schmitt triggers on slow inputs".
+The candidate is not taken into ip/osc.spice. It has no operating point with the cell out of reset at any corner (CC3-1), so the stuck-state bench cannot start from one. It costs 650 to 800 time points a period, so the figure benches from power-up would take CI past its 120-minute limit. Its earlier version took 372.8 nW in the power bench at typical, it draws 323 nA in the osc bench at fast_hot, and its bias-good latch lets the cell run during a 1 ms ramp (CC3-5). The failures met while building it are in the failure notes "Bias-good released during the bias start-up surge", "Standard-cell toggle flipped without a clock", "Starved Schmitt triggers with misplaced thresholds" and "Crowbar current of fast Schmitt triggers on slow inputs".
