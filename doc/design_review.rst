@@ -142,6 +142,11 @@ The second landing was read as netlists, and the DC current of core, trim DAC an
      - medium
      - Not yet fixed. The third constant-charge candidate took 650 to 800 time points a period against the first cut's 499, so it would lengthen CI rather than shorten it.
      - CI wall time and the CPU per period in the README, from the clean-clone CI run.
+   * - RV11
+     - The datasheet claimed wider conditions than hold, because the input loop needs the source's 0.5 pF and the bias settles after the 150 us wait.
+     - medium
+     - The datasheet and README state both as failing.
+     - pm_input, bias_startup_10us, offset_cal and offset_settling rows.
 
 Review of the plan's changes
 ----------------------------

@@ -57,10 +57,10 @@ The figures below were read from the clean-clone CI run of commit 9e55123 on 202
 | thd_8na (stretch) | ≤ -30 dB | -32.8 dB | -31.4 dB | -33.0 dB | whole circuit, extracted core, same run as thd | yes |
 | offset_raw: largest of 20 seeds | ≤ 1.55 nA | 0.050 nA | 0.049 nA | 0.052 nA | DC, extracted core with schematic trim DAC and steer; signoff sim in the working tree of f3ee793 | yes |
 | pm_splitter, worst of -8, 0, +8 nA | ≥ 45° | 58.0° | 54.7° | 57.4° | extracted core | yes |
-| pm_input, worst of -8, 0, +8 nA | ≥ 45° | 53.0° | 50.3° | 55.9° | extracted core | yes |
+| pm_input, worst of -8, 0, +8 nA, 100 G in parallel with 0.5 pF on each input | ≥ 45° | 53.0° | 50.3° | 55.9° | extracted core | yes |
 | startup, 10 us ramp | ≤ 100 us | 71.7 us | 72.5 us | 78.6 us | whole circuit | yes |
 | power | ≤ 360 nW | 210.5 nW | | | whole circuit | yes |
-| offset_cal: largest of the seeds whose run ended | ≤ 0.1 nA | 0.064 nA (14 of 20 ran) | 0.060 nA (16 of 20) | 0.053 nA (13 of 20) | model; 17 of 60 runs end because the first-cut oscillator stops at their seeds | no |
+| offset_cal: largest of the seeds whose run ended | ≤ 0.1 nA | 0.064 nA (14 of 20 ran) | 0.060 nA (16 of 20) | 0.053 nA (13 of 20) | model, with the bias settled; 17 of 60 runs end because the first-cut oscillator stops at their seeds, and a calibration released at the end of a supply ramp leaves more than 0.1 nA because the bias is still settling (fails, offset_settling) | no |
 | cal_time | ≤ 2 ms | 1.335 ms | 1.325 ms | 1.340 ms | model | yes |
 | model_gain: model against extracted core | ≤ 5 % | 0.42 % | 0.32 % | 0.83 % | model, extracted core | yes |
 | jitter (stretch, estimate from .noise) | ≤ 0.3 % | 0.140 % | 0.134 % | 0.149 % | model | yes |
@@ -84,7 +84,7 @@ The project's own rows:
 | thd_core: core output into a held vc | ≤ -30 dB | -33.8 dB | -34.0 dB | -33.1 dB | yes |
 | core_gain: drawn core alone (core.toml) | 0.1125 to 0.1375 per nA | 0.1252 | 0.1254 | 0.1251 | yes |
 | startup_slow: 1 ms ramp | ≤ 100 us | | not measured (the transient stops at 617 us) | not measured (30-minute limit) | no |
-| bias_startup_10us, bias_startup_1ms: i_osc within 2 % | ≤ 150 us | 77.3 / 59.5 us | 93.5 / 57.5 us | 84.6 / 61.5 us | yes |
+| bias_startup_10us, bias_startup_1ms: i_osc within 2 %, 1 nA sink under an NMOS cascode with 0.5 pF below the cascode (with 0.5 pF on the ibias pin itself the charging current settles more than 150 us after a 10 us ramp, which fails) | ≤ 150 us | 77.3 / 59.5 us | 93.5 / 57.5 us | 84.6 / 61.5 us | yes |
 | window_noise: two windows 17 periods apart, 3 sigma | ≤ 0.028 nA | 0.053 nA | 0.049 nA | 0.059 nA | no |
 | window_noise_last: 102 periods apart | ≤ 0.028 nA | 0.063 nA | 0.059 nA | 0.068 nA | no |
 | osc_period | 8 to 13 us | 10.07 us | 10.13 us | 10.09 us | yes |
@@ -122,7 +122,7 @@ The project needs `signoff`, the sign-off command installed on this machine, alo
 
 ## Benches
 
-Every bench feeds the signal inputs as current sources with 100 G in parallel with 0.5 pF, ibias as a 1 nA source under an NMOS cascode, and logic inputs through 1 k with 1 ns edges. The whole-circuit benches (func, thd, startup, startup_slow, power) share bench/whole.spice, which loads fout with a sky130_fd_sc_hd__dfxtp_1, holds steer at vc and trim at 0 (the calibration logic's reset state), and brings the 1 nA reference up with the supply. Each function point is its own transient from its own operating point, and its shift is taken over the last 8 periods. Every whole-circuit deck writes the oscillator's reset pulse beside fout, and the post scripts of func, thd, startup and startup_slow fail when fout does not make exactly one edge for each reset pulse over the span they measure (from 20 us in func and the startup bench's settled run, from 1 ms in thd, and from the first of the three full periods in startup and startup_slow). The func bench also prints the CPU time and accepted time points per oscillator period from ngspice's own statistics. THD is fitted by least squares to 1/T of each period placed at its midpoint (cierzo/measure.py), and thd_core fits the core's output current into a held vc the same way. The startup bench counts from the end of a 10 us supply ramp to the end of the third of three consecutive full periods, each within a factor of 1.5 of a settled run's period, and startup_slow does the same after a 1 ms ramp. Both ramps start at 0.3 V, because at slow_cold ngspice finds no operating point with the supply at 0 V. The offset bench is a DC deck of core, trim DAC and steer cell with vc and the charging output held at the ramp's mean of each corner (0.68 V at typical, 0.71 V at slow_cold and 0.65 V at fast_hot, the mean of the osc bench's ramp bottom and top, 0.582 to 0.785 V, 0.617 to 0.804 V and 0.532 to 0.761 V in `signoff sim signoff/cierzo.toml osc` at each corner in the working tree of f3ee793), so it needs no running oscillator and takes seconds a seed. The level is set once in bench/ramp_mean.spice, which every block bench that holds vc or the charging output includes (gain, core_gain, pm, thd_core, noise, bias_startup, offset); those benches held 0.9 V, above the ramp's top, before commit 7146019. Their `signoff sim` runs at each corner in that commit's working tree read gain, core_gain, pm, thd_core and noise unchanged at the results table's rounding, and bias_startup_10us at typical 77.3 us against 77.8 us before. The noise bench takes the charging current's spectrum from .noise, because ngspice devices are silent in transient, and integrates it over the difference of two 16-period windows, 17 periods apart and at the last trial's spacing of 102 periods.
+Every bench feeds the signal inputs as current sources with 100 G in parallel with 0.5 pF, ibias as a 1 nA source under an NMOS cascode, with the source's 0.5 pF on the ibias pin in the whole-circuit and noise benches and below the cascode in the core's benches (gain, core_gain, pm, thd_core, offset, step, bias_startup), and logic inputs through 1 k with 1 ns edges. The whole-circuit benches (func, thd, startup, startup_slow, power) share bench/whole.spice, which loads fout with a sky130_fd_sc_hd__dfxtp_1, holds steer at vc and trim at 0 (the calibration logic's reset state), and brings the 1 nA reference up with the supply. Each function point is its own transient from its own operating point, and its shift is taken over the last 8 periods. Every whole-circuit deck writes the oscillator's reset pulse beside fout, and the post scripts of func, thd, startup and startup_slow fail when fout does not make exactly one edge for each reset pulse over the span they measure (from 20 us in func and the startup bench's settled run, from 1 ms in thd, and from the first of the three full periods in startup and startup_slow). The func bench also prints the CPU time and accepted time points per oscillator period from ngspice's own statistics. THD is fitted by least squares to 1/T of each period placed at its midpoint (cierzo/measure.py), and thd_core fits the core's output current into a held vc the same way. The startup bench counts from the end of a 10 us supply ramp to the end of the third of three consecutive full periods, each within a factor of 1.5 of a settled run's period, and startup_slow does the same after a 1 ms ramp. Both ramps start at 0.3 V, because at slow_cold ngspice finds no operating point with the supply at 0 V. The offset bench is a DC deck of core, trim DAC and steer cell with vc and the charging output held at the ramp's mean of each corner (0.68 V at typical, 0.71 V at slow_cold and 0.65 V at fast_hot, the mean of the osc bench's ramp bottom and top, 0.582 to 0.785 V, 0.617 to 0.804 V and 0.532 to 0.761 V in `signoff sim signoff/cierzo.toml osc` at each corner in the working tree of f3ee793), so it needs no running oscillator and takes seconds a seed. The level is set once in bench/ramp_mean.spice, which every block bench that holds vc or the charging output includes (gain, core_gain, pm, thd_core, noise, bias_startup, offset); those benches held 0.9 V, above the ramp's top, before commit 7146019. Their `signoff sim` runs at each corner in that commit's working tree read gain, core_gain, pm, thd_core and noise unchanged at the results table's rounding, and bias_startup_10us at typical 77.3 us against 77.8 us before. The noise bench takes the charging current's spectrum from .noise, because ngspice devices are silent in transient, and integrates it over the difference of two 16-period windows, 17 periods apart and at the last trial's spacing of 102 periods.
 
 The model bench (cierzo/model_bench.py, with the equations in cierzo/model.py) is a command bench that simulates its blocks in one ngspice process at the run's corner and seed. The osc block (schematic) starts from a 10 us supply ramp with its charging current stepped through 23, 20 and 17 nA, and the charge C·ΔV and the fixed time are fitted to the last period at each current, which also gives the ramp's mean. The extracted core with the trim DAC and steer cell drives vc held at that mean, which gives the offset, the current at each of the 63 codes, the core's four-point gain, an Iin1 sweep for the sinh shape, and the vc capacitance in each steer state from an AC point. The bias, amp and splitter blocks alone give k, Io and the amplifier's scale, from which the model's own gain is composed, and the charging current's .noise spectrum. The model then runs the calibration by the logic's rule, with a random clock phase and a window-noise draw for each window, and prints offset_cal_na, cal_time_ms, gain_agreement_pct and jitter_pct. The window noise and the jitter are estimates from .noise. Under a mismatch seed each block instance draws its own mismatch, so the amp and splitter blocks are not the core's own devices, and the gain agreement is judged on the plain runs (its row has no samples).
 

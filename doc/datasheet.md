@@ -11,7 +11,7 @@ Cierzo-Sinh is a four-quadrant current multiplier with a frequency output for th
 | iin1 | analog input | sensor current, ±8 nA |
 | iin2 | analog input | carrier current, ±8 nA |
 | clk | digital input | 10 MHz calibration clock |
-| rst_n | digital input | active-low reset; calibration starts at its release |
+| rst_n | digital input | active-low reset; calibration starts at its release, and released at the end of a supply ramp it leaves more than 0.1 nA of offset (fails, see Calibration) |
 | fout | digital output | toggles once per oscillator period |
 | done | digital output | asserted when calibration has ended with its code held |
 | err | digital output | asserted when fout stopped during calibration |
@@ -25,11 +25,11 @@ The analog IP (ip/cierzo.spice) and the calibration logic (rtl/cal.sv) are joine
 | Supply | 1.62 to 1.98 V |
 | Temperature | 0 to 70 C |
 | Bias | 1 nA into a sink of at least 1 G output resistance with at most 0.5 pF on the pin |
-| Signal sources | at least 100 G in parallel with at most 0.5 pF on each input, the source model of every figure below |
+| Signal sources | at least 100 G in parallel with 0.5 pF on each input, the source model of every figure below |
 | fout load | one sky130_fd_sc_hd flip-flop input |
 | Clock | 10 MHz, 1 ns edges |
 
-A source of lower resistance takes current from an input node that sits near vref and adds it to the signal, which no calibration at zero input removes. A source capacitance above 0.5 pF adds to the core's own capacitance on in1 and raises the third harmonic.
+A source of lower resistance takes current from an input node that sits near vref and adds it to the signal, which no calibration at zero input removes. A source capacitance above 0.5 pF adds to the core's own capacitance on in1 and raises the third harmonic. Below 0.5 pF the input loop, in which Go drives in1, loses phase margin, because in1 carries little capacitance of its own and the loop takes its margin from the source's 0.5 pF. With no source capacitance the loop can oscillate at Iin1 = −8 nA (fails).
 
 ## Function
 
@@ -39,7 +39,7 @@ The trim DAC adds a signed current of 0.05 nA a step into vc. trim[5] low adds c
 
 ## Calibration
 
-After rst_n is released, the logic holds steer high and trim at 0 for 1500 clocks (150 us), so that the bias settles. It then counts windows of 16 oscillator periods on both clock edges (20 M counts/s, 2560 to 4160 counts a window), each after one settling period in which the new state takes effect.
+After rst_n is released, the logic holds steer high and trim at 0 for 1500 clocks (150 us). It then counts windows of 16 oscillator periods on both clock edges (20 M counts/s, 2560 to 4160 counts a window), each after one settling period in which the new state takes effect.
 
 | Window | steer | trim | Decision |
 |---|---|---|---|
@@ -50,6 +50,8 @@ After rst_n is released, the logic holds steer high and trim at 0 for 1500 clock
 The rule keeps a bit while the trim has not overshot by half a step, so the search rounds to the nearest code. At the end of the last window, trim holds the final code, steer returns high and done is asserted. Calibration takes 1500 clocks and seven windows of 17 periods, about 1.4 ms at a 10 us period.
 
 If no fout edge arrives within 4096 clocks while a window is being counted, err is asserted, steer goes high, trim returns to 0 and done stays low until the next reset. A reset at any time returns the logic to its reset state (steer high, trim 0, done and err low) and the calibration starts again at its release.
+
+After a supply ramp the bias is still settling when the 150 us wait ends, so the oscillator's period drifts during the search (offset_settling). A calibration started by releasing rst_n at the end of the ramp therefore leaves more than the 0.1 nA of offset_cal (fails).
 
 ## Results
 
@@ -77,12 +79,12 @@ Values from the clean-clone CI run of commit 9e55123 (signoff run signoff/cierzo
 | pm_input | deg | 53.01 to 76.84 | 50.27 to 76.86 | 55.89 to 77.71 | extracted core |
 | pm_splitter | deg | 57.97 to 74.95 | 54.73 to 74.78 | 57.45 to 74.82 | extracted core |
 | power | nW | 210.5 |  |  | whole circuit, extracted core |
-| startup | us | 71.68 | 72.49 | 78.61 | whole circuit, extracted core |
+| startup | us | 71.68 | 72.49 | 78.61 | whole circuit, extracted core; end of the 10 us ramp to the end of the third period within a factor of 1.5 of the settled period, which settles later (offset_settling) |
 | thd | dB | -33.41 | -33.78 | -33 | whole circuit, extracted core |
 | thd_8na | dB | -32.8 | -31.42 | -32.98 | whole circuit, extracted core |
 | thd_tt | dB | -33.41 |  |  | whole circuit, extracted core |
-| bias_startup_10us | us | 77.33 | 93.47 | 84.6 | extracted core (project row) |
-| bias_startup_1ms | us | 59.5 | 57.5 | 61.5 | extracted core (project row) |
+| bias_startup_10us | us | 77.33 | 93.47 | 84.6 | extracted core, 1 nA sink under an NMOS cascode with 0.5 pF below the cascode (project row); with 0.5 pF on the pin itself the charging current settles more than 150 us after the ramp (fails) |
+| bias_startup_1ms | us | 59.5 | 57.5 | 61.5 | extracted core, 1 nA sink under an NMOS cascode with 0.5 pF below the cascode (project row) |
 | dac_carry_step | nA | -0.05117 to 0.04261 |  |  | dac bench, schematic, 20 seeds (project row) |
 | dac_settling | nA | 0.00296 | 0.00124 | 0.003908 | dac bench, schematic (project row) |
 | dac_sign |  | 1 | 1 | 1 | dac bench, schematic (project row) |
@@ -150,7 +152,7 @@ These rows of the specification and of the project are not met or not built, eac
 
 | Row | Best figure | Limit |
 |---|---|---|
-| offset_cal | 0.064 nA over the 43 of 60 seeds that ran; 17 runs end because the first-cut oscillator stops at their seeds | 0.1 nA at every seed |
+| offset_cal | 0.064 nA over the 43 of 60 seeds that ran, with the bias settled; 17 runs end because the first-cut oscillator stops at their seeds, and a calibration released at the end of a supply ramp leaves more than 0.1 nA because the bias is still settling (fails, offset_settling) | 0.1 nA at every seed |
 | startup_slow | not measured: the 1 ms ramp stops at slow_cold and reaches the time limit at fast_hot | 100 us |
 | osc_fixed_time | 5.9 % typical, 7.7 % slow_cold | 3 % |
 | window_noise, window_noise_last | 0.049 to 0.059 nA and 0.059 to 0.068 nA at 3 sigma | 0.028 nA |
