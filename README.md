@@ -60,7 +60,7 @@ The figures below were read from the clean-clone CI run of commit 9e55123 on 202
 | pm_input, worst of -8, 0, +8 nA, 100 G in parallel with 0.5 pF on each input | ≥ 45° | 53.0° | 50.3° | 55.9° | extracted core | yes |
 | startup, 10 us ramp | ≤ 100 us | 71.7 us | 72.5 us | 78.6 us | whole circuit | yes |
 | power | ≤ 360 nW | 210.5 nW | | | whole circuit | yes |
-| offset_cal: largest of the seeds whose run ended | ≤ 0.1 nA | 0.064 nA (14 of 20 ran) | 0.060 nA (16 of 20) | 0.053 nA (13 of 20) | model, with the bias settled; 17 of 60 runs end because the first-cut oscillator stops at their seeds, and a calibration released at the end of a supply ramp leaves more than 0.1 nA because the bias is still settling (fails, offset_settling) | no |
+| offset_cal: largest of the seeds whose run ended | ≤ 0.1 nA | 0.064 nA (14 of 20 ran) | 0.060 nA (16 of 20) | 0.053 nA (13 of 20) | model, with the bias settled; 17 of 60 runs end because the first-cut oscillator stops at their seeds, and a calibration released at the end of a supply ramp fails (offset_settling) | no |
 | cal_time | ≤ 2 ms | 1.335 ms | 1.325 ms | 1.340 ms | model | yes |
 | model_gain: model against extracted core | ≤ 5 % | 0.42 % | 0.32 % | 0.83 % | model, extracted core | yes |
 | jitter (stretch, estimate from .noise) | ≤ 0.3 % | 0.140 % | 0.134 % | 0.149 % | model | yes |
